@@ -1,0 +1,41 @@
+# ts33
+
+ts33 is a small library of 3.3 V row cells for IHP SG13G2. The cells use the kit's thick-oxide devices
+(sg13_hv_nmos, sg13_hv_pmos) on a row template of their own, 7.56 um high, with VDDH on the Metal1 rails
+and the 1.2 V supply VDDL on a Metal2 rail at mid-height. The library is meant for moving signals from a
+1.2 V domain into a 3.3 V domain: up-shifters, isolation cells and a bidirectional buffer, with inverters,
+a buffer, ties, a tap and fill cells to complete a row.
+
+Every layout is drawn by Magic Tcl under `layout/`, which calls the kit's device generators. GDS, Magic
+views and extracted netlists are built output and are never committed. The committed LEF is compared with
+the rebuilt one on every run.
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| ts33_inv_1 | Y = !A on VDDH | drawn, DRC and LVS clean |
+| ts33_tap | substrate and NWell ties, row end cap | drawn, DRC and LVS clean |
+
+Every other cell of the library is still open and listed in `signoff/pending`.
+
+## Tools
+
+The build needs the ihp-sg13g2 kit under `$PDK_ROOT`, Magic, KLayout, Netgen and ngspice, and the
+sign-off command `signoff`. `signoff run signoff/ts33.toml` is the project's sign-off. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list, which `make test` prints at the end.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every cell's GDS and LEF under `build/` |
+| `make test` | builds, runs `signoff run signoff/ts33.toml` and prints `signoff/pending` |
+
+`.ci/run` installs what the build needs, runs with an empty HOME and calls `make test`.
+
+## Documents
+
+- `doc/row_template.rst`: the row template's numbers and the rule behind each.
+- `doc/design_review.rst`: the faults found in the plan, their fixes and the run that covers each.
