@@ -18,9 +18,9 @@ ts33::rect m1 0.53 0.22 0.69 0.70
 ts33::rect m1 0.555 4.85 0.715 7.34
 
 # output column joining both drains
-ts33::rect m1 1.30 0.67 1.58 6.75
+ts33::rect m1 1.29 0.67 1.59 6.75
 
 ts33::pin A m1 0.31 2.10 0.65 2.70 input
-ts33::pin Y m1 1.30 0.67 1.58 6.75 output
+ts33::pin Y m1 1.29 0.67 1.59 6.75 output
 ts33::rail_pins
 ts33::seal

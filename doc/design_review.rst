@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan of the library was reviewed before any cell was drawn. Each finding below came with a failing
+case worked through the plan, and the plan was changed for every one of them. No limit was eased in
+answer to a finding. The last column names the check, bench or test that covers the finding, or the
+step of the plan that builds it where that part does not exist yet. Open parts are also rows in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - pdngen trims a Metal2 VDDL stripe to its outermost via. In a seven-row block with Metal5 VDDL
+       stripes at 20 um pitch the stripe ran from y = 32.95 to 53.95 only, so four rows had no VDDL and
+       LVS would fail.
+     - high
+     - VDDL stripes are drawn with ``-extend_to_boundary``.
+     - own test "VDDL reach" on the routed DEF, with a case whose stripe stops one row short, and
+       signoff's routed check. Built in step 2.
+   * - 2
+     - A ThickGateOx strip 0.43 um wide is left under an LV window 0.43 um from the bottom edge wherever
+       no row stands below (signoff's per-cell DRC, the abutment array's edge, a block's outer row).
+       The kit's deck flags TGO.f (0.86).
+     - high
+     - LV windows keep 0.86 um from the top and bottom edges and 0.43 um from the sides.
+     - signoff drc and abutment on every cell with an LV stage, first ts33_lsup_cc_1 in step 3. The
+       rule is in ``doc/row_template.rst``.
+   * - 3
+     - LV islands 0.31 um from the VSS edge sit 0.62 um apart across the shared rail in rows that metal
+       does not join, which breaks NW.b1 (1.80). A tap's P+ tie under the VSS rail also breaks pSD.j1
+       (0.40) against the next row's HV NMOS gate, and NW.f1 against an island.
+     - high
+     - Islands start at y = 0.90. P+ Activ in the PWell band keeps 0.31 um from the side and bottom
+       edges, like N+.
+     - signoff abutment on ts33_tap with ts33_inv_1, all ten side-by-side junctions of the two cells
+       in rows that alternate R0 and MX (step 1, passing). Every LV cell joins that check when it is
+       drawn.
+   * - 4
+     - CI time does not close. A 5 by 5 grid for one arc of an extracted cross-coupled shifter took 47
+       to 55 s, and about 20 arcs at three corners with the benches' sweeps and the fault runs take CI
+       past 60 minutes on 2 cores.
+     - high
+     - 4 by 4 grids in one ngspice process per arc and corner, lowest VDDL by bisection in eight steps,
+       comparison studies at the typical corner only, and a budget of run counts times measured seconds.
+     - ``.ci/run`` prints each stage's time. The budget is measured again with the characteriser and
+       again at the fast corner.
+   * - 5
+     - Leakage read from a settled transient window cannot meet a DC operating point within 5% on
+       stacked cells. Two stacked off HV NMOS read 8.9 pA against 42.9 fA from ``.op``.
+     - high
+     - Leakage per state comes from ``.op`` with ``.nodeset`` taken from a short transient that sets
+       the state. The separate check sets each state from the Liberty ``when`` alone.
+     - own test "leakage vs DC operating point" with a stacked pair (step 1), bench leakage_op
+       (step 4), signoff arcs.
+   * - 6
+     - A cross-coupled core sized at ss and 125 C converts there but not at ss, -40 C, VDDL 1.08 V and
+       VDDH 3.6 V, where the output stays at 2.3 V.
+     - high
+     - Every shifter is sized to convert with VDDL at 0.95 V over -40 to 125 C and VDDH of 3.0 to
+       3.6 V, at ss and sf.
+     - bench conversion, over temp and vdd at every corner (step 3).
+   * - 7
+     - The three-state arcs of ts33_bidir_1 cannot be measured by a 50% crossing. A disabled PAD held
+       by its load never crosses 50%, and an enable arc started from a floating PAD has no crossing or
+       reads 8% to 66% fast.
+     - high
+     - Enable arcs start with PAD at the opposite rail (``.ic`` without ``uic``). Disable arcs use a
+       resistive load to the opposite rail and a 10% change.
+     - own test that rejects an enable arc started from a floating PAD, and signoff arcs (step 7).
+   * - 8
+     - The single-ended shifter as first described inverts, while every view says X = A. A receiver
+       NAND gated by IN_IDLE gives DIN = 1 while gated.
+     - medium
+     - The output inverter is driven from OUTB. The receiver is DIN = PAD & !IN_IDLE.
+     - signoff logic on ts33_lsup_se_1 (step 3), bench rx_idle (step 7). See also case 2 of the second
+       review, which reopens the shifter's structure.
+   * - 9
+     - An HV PMOS powered from VDDL sits in the VDDH NWell with 2 V of reverse body bias and passes
+       about 2000 times less current, so DIN would take about 1.5 us to rise.
+     - medium
+     - No HV PMOS runs from VDDL. The receiver uses an HV NMOS pass device gated by VDDL, an LV PMOS
+       restorer and LV gating logic.
+     - signoff logic on ts33_bidir_1 at the slow corner (step 7). See also case 1 of the second review,
+       which shows that this receiver cannot work as planned.
+   * - 10
+     - OpenROAD's tapcell staggers taps between rows, so a distance of 36 um gives taps 72 um apart in
+       interior rows, and a cell there lay 34.5 um from its nearest tap.
+     - medium
+     - The tapcell distance is half the interior pitch, so every cell lies within 18 um of a tap in its
+       own row.
+     - own test "tap distance" on the routed DEF, with a case at 18.5 um (step 2).
+   * - 11
+     - The single-ended core draws 16 to 113 uA while A is high, and four isolation cells built on it
+       at ff would exceed the 0.44 mA of a 0.44 um Metal1 rail.
+     - medium
+     - Isolation cells use the cross-coupled core. The single-ended core's static current is limited to
+       10 uA at every corner, and the stripe pitch follows the rail's electromigration limit.
+     - bench static_current (step 3), bench iso_hold (step 4).
+
+Second review
+-------------
+
+A second reading of the plan raised two cases on parts that are not drawn yet. Each was run as the
+shortest schematic deck that shows it, with the kit's models at one process corner, and both held. The
+decks are in ``benches/review``. Every figure below comes from ``benches/review/run.sh`` at commit
+d6b3ae5. The fixes are written into the parts' rows in ``signoff/pending`` and will be built and checked
+with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The receiver's HV NMOS pass device has its gate on VDDL, so with PAD at 3.0 V and VDDL at
+       1.08 V the passed node stops near VDDL less an HV threshold and then creeps up by subthreshold
+       current. At ss and -40 C it is 0.37 V 1 ns after the pad edge and 0.52 V after 1 us, below the
+       LV inverter's 0.55 V threshold, so DIN never switches within 1 us. At ss and 125 C the same
+       inverter switches after 42 ns. The slow corner alone would let a near-dead receiver pass.
+     - high
+     - The receiver uses cross-coupled LV PMOS restorers on VDDL, pulled down by two HV NMOS gated by
+       PAD and by PAD's inverse from an HV inverter on VDDH. In ``rx_restorer.sp`` DIN reaches 1.08 V
+       and 0 V, with delays of 133 to 217 ps, at ss with -40 and 125 C.
+     - ts33_bidir_1 in step 7, with DIN checked against PAD at ss, -40 C and VDDL 1.08 V. Pending as
+       review2:1.
+   * - 2
+     - In the single-ended shifter, X is taken from OUTB, and N2 drives only OUT, which goes nowhere.
+       At tt, 25 C, X is 3.30 V and 0 V with N2's gate joined or tied to VSS, and cutting the gate only
+       shortens the delays (1.82 to 1.63 ns falling). The planned fault se_gate_cut would then be
+       caught by LVS alone, and the cell would be a ratioed inverter with an unused branch.
+     - medium
+     - X is taken from OUT through a two-stage HV buffer, and OUT's PMOS load is gated from OUTB. In
+       ``se_fix.sp`` X = A with full levels, and with N2's gate cut X stays at 3.30 V.
+     - ts33_lsup_se_1 and se_gate_cut in step 3, where the fault must fail logic as well as lvs.
+       Pending as review2:2.
