@@ -1,8 +1,16 @@
-# ts33: layouts, views and sign-off
+# ts33: layouts, views, characterisation and sign-off
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := ts33_inv_1 ts33_tap
-GDS := $(CELLS:%=build/gds/%.gds)
+LOGIC := ts33_inv_1
+CORNERS := typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C
+TYPICAL := build/lib/ts33_typ_1p2V_3p3V_25C.lib
 JOBS ?= $(shell nproc)
+CHAR := char/char.tcl char/corners.tcl char/cells.tcl char/sim.tcl char/jobs.tcl char/liberty.tcl
+
+GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/ts33_%.lib)
+VERILOG := $(LOGIC:%=build/verilog/%.v)
 
 # prints how long a stage took, for the CI budget
 define timed
@@ -10,9 +18,9 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all layout lef-update test signoff clean
+.PHONY: all layout extract characterise views views-update tests test clean
 
-all: layout
+all: views
 
 layout: $(GDS)
 
@@ -22,15 +30,40 @@ build/gds/%.gds: layout/cells/%.tcl layout/lib/template.tcl layout/build.tcl
 		> build/log/$*.magic.log 2>&1 < /dev/null
 	@test -s $@ && test -s build/lef/$*.lef || { tail -20 build/log/$*.magic.log; exit 1; }
 
-# copy rebuilt abstracts over the committed ones after a layout change
-lef-update: layout
-	cp $(CELLS:%=build/lef/%.lef) lef/
+extract: $(EXTRACTED)
 
-signoff:
-	$(call timed,signoff,signoff run signoff/ts33.toml)
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/ts33.toml
+	signoff extract signoff/ts33.toml $*
+
+characterise: $(LIBS)
+
+# every job in its own folder, run in parallel, then one Liberty per corner
+$(LIBS) &: $(EXTRACTED) $(CHAR) signoff/ts33.limits.toml
+	tclsh char/char.tcl plan
+	$(MAKE) --no-print-directory -f build/char/jobs.mk -j$(JOBS) -k
+	tclsh char/char.tcl liberty
+
+build/verilog/%.v: verilog/%.v $(TYPICAL) char/specify.py
+	@mkdir -p build/verilog
+	python3 char/specify.py $(TYPICAL) $< $@
+
+views: $(GDS) $(LIBS) $(VERILOG)
+
+# copy rebuilt views over the committed ones after a change
+views-update: views
+	cp $(CELLS:%=build/lef/%.lef) lef/
+	mkdir -p lib && cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+
+tests:
+	tclsh tests/all.tcl
 
 test:
 	$(call timed,layouts,$(MAKE) --no-print-directory -j$(JOBS) layout)
+	$(call timed,extraction,$(MAKE) --no-print-directory -j1 extract)
+	$(call timed,characterisation,$(MAKE) --no-print-directory characterise)
+	$(call timed,views,$(MAKE) --no-print-directory views)
+	$(call timed,own tests,$(MAKE) --no-print-directory tests)
 	$(call timed,signoff,signoff run signoff/ts33.toml)
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -1,0 +1,115 @@
+# What the characteriser measures on each cell
+
+namespace eval char {
+    variable cells {}
+    variable families {}
+}
+
+# Grid of one cell family: input slews (ns, 20% to 80%) by output loads (pF)
+proc char::family {name slews loads} {
+    variable families
+    dict set families $name [dict create slews $slews loads $loads]
+}
+
+# cell NAME key value ...: ports in schematic order, inputs with their supply,
+# outputs with their function (a Tcl expression over the inputs) and family
+proc char::cell {name args} {
+    variable cells
+    set defaults {inputs {} outputs {} family "" supplies {VDDH VDDL} ground VSS logic 1}
+    dict set cells $name [dict merge $defaults $args]
+}
+
+char::family hv_gate {0.05 0.2 0.6 1.5} {0.001 0.005 0.015 0.04}
+
+char::cell ts33_inv_1 \
+    ports {A Y VDDH VDDL VSS} \
+    inputs {A VDDH} \
+    outputs {Y {!A}} \
+    liberty_function {Y "!A"} \
+    family hv_gate
+
+char::cell ts33_tap \
+    ports {VDDH VDDL VSS} \
+    logic 0
+
+proc char::cell_info {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "no cell named $name in the characteriser's table"
+    }
+    return [dict get $cells $name]
+}
+
+proc char::grid {name} {
+    variable families
+    set info [cell_info $name]
+    return [dict get $families [dict get $info family]]
+}
+
+# Output levels for an input vector, from the cell's function
+proc char::evaluate {name vector} {
+    set info [cell_info $name]
+    set levels {}
+    foreach {output function} [dict get $info outputs] {
+        set expression $function
+        foreach {pin level} $vector {
+            set expression [regsub -all "\\m$pin\\M" $expression $level]
+        }
+        dict set levels $output [expr "($expression) ? 1 : 0"]
+    }
+    return $levels
+}
+
+# Every input vector as a pin-level dict, first input most significant
+proc char::vectors {name} {
+    set pins [dict keys [dict get [cell_info $name] inputs]]
+    set count [llength $pins]
+    set result {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set vector {}
+        set bit [expr {$count - 1}]
+        foreach pin $pins {
+            dict set vector $pin [expr {($code >> $bit) & 1}]
+            incr bit -1
+        }
+        lappend result $vector
+    }
+    return $result
+}
+
+# The output edge that an input edge gives, in each side state: a list of
+# side vector, output, output edge (rise or fall), or nothing where it does not switch
+proc char::arc_edges {name input edge} {
+    set info [cell_info $name]
+    set sides {}
+    foreach vector [vectors $name] {
+        if {[dict get $vector $input] != ($edge eq "rise" ? 0 : 1)} {
+            continue
+        }
+        set before [evaluate $name $vector]
+        dict set vector $input [expr {$edge eq "rise" ? 1 : 0}]
+        set after [evaluate $name $vector]
+        foreach {output level} $after {
+            if {$level != [dict get $before $output]} {
+                lappend sides [dict remove $vector $input] $output [expr {$level ? "rise" : "fall"}]
+            }
+        }
+    }
+    return $sides
+}
+
+proc char::timing_sense {name input output} {
+    set senses {}
+    foreach edge {rise fall} {
+        foreach {side out outedge} [arc_edges $name $input $edge] {
+            if {$out eq $output} {
+                lappend senses [expr {$edge eq $outedge ? "positive_unate" : "negative_unate"}]
+            }
+        }
+    }
+    set senses [lsort -unique $senses]
+    if {[llength $senses] != 1} {
+        return non_unate
+    }
+    return [lindex $senses 0]
+}

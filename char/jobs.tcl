@@ -1,0 +1,279 @@
+# Characterisation jobs: one cell, one corner, one arc or measurement each
+
+# Deck lines that drive an input with a settling edge and two measured edges:
+# it starts high, falls at ts, rises at t1 and falls again at t2
+proc char::edge_source {pin volts} {
+    return "v_$pin $pin 0 pwl(0 $volts {ts} $volts {ts+quick} 0 {t1} 0 {t1+ramp} $volts {t2} $volts {t2+ramp} 0)"
+}
+
+proc char::edge_times {slew load} {
+    variable settle_ns
+    set ramp [ramp $slew]
+    set quick 0.05
+    set ts 0.2
+    set window [expr {$settle_ns + 2.0 * $ramp + 100.0 * $load}]
+    set t1 [expr {$ts + $quick + $window}]
+    set t2 [expr {$t1 + $ramp + $window}]
+    set stop [expr {$t2 + $ramp + $window}]
+    return [dict create ramp $ramp quick $quick ts $ts t1 $t1 t2 $t2 stop $stop]
+}
+
+# One arc job: every grid point of one input, in one side state, in one ngspice run
+proc char::arc_job {folder cell corner input side netlist} {
+    set info [cell_info $cell]
+    set grid [grid $cell]
+    set supply [dict get [dict get $info inputs] $input]
+    set vin [supply_volts $corner $supply]
+    set vdd [dict get $corner vdd]
+
+    # outputs that switch on the rising and the falling input edge
+    set switching {}
+    foreach edge {rise fall} {
+        foreach {sides output outedge} [arc_edges $cell $input $edge] {
+            if {$sides eq $side} {
+                dict set switching $edge $output $outedge
+            }
+        }
+    }
+    if {[dict size $switching] == 0} {
+        error "$cell: no output switches from $input in side state $side"
+    }
+
+    set lines [list "* $cell from $input, side state {$side}, corner [dict get $corner name]"]
+    lappend lines {*}[model_lines $corner]
+    lappend lines ".param ramp=1n quick=0.05n ts=0.2n t1=1n t2=2n cload=1f"
+    lappend lines {*}[supply_lines $corner]
+    foreach {pin level} $side {
+        set volts [supply_volts $corner [dict get [dict get $info inputs] $pin]]
+        lappend lines "v_$pin $pin 0 [expr {$level ? $volts : 0}]"
+    }
+    lappend lines [edge_source $input $vin]
+    foreach {output function} [dict get $info outputs] {
+        lappend lines "c_$output $output 0 \{cload\}"
+    }
+    lappend lines {*}[dict get $netlist body]
+    lappend lines .control "set num_threads=1"
+
+    set expected {}
+    set supplies [dict get $info supplies]
+    set i 0
+    foreach slew [dict get $grid slews] {
+        set j 0
+        foreach load [dict get $grid loads] {
+            set times [edge_times $slew $load]
+            dict with times {}
+            lappend lines "alterparam ramp=${ramp}n" "alterparam ts=${ts}n" "alterparam t1=${t1}n" \
+                "alterparam t2=${t2}n" "alterparam cload=${load}p" reset "tran 5p ${stop}n"
+            set point ${i}_$j
+            foreach {edge start end} [list rise $t1 $t2 fall $t2 $stop] {
+                set index [expr {$edge eq "rise" ? 1 : 2}]
+                foreach {output outedge} [expr {[dict exists $switching $edge] ? [dict get $switching $edge] : {}}] {
+                    set direction $outedge
+                    set measures [list \
+                        "d${index}_$output trig v($input) val=[expr {$vin / 2.0}] td=${start}n $edge=1 targ v($output) val=[expr {$vdd / 2.0}] td=${start}n $direction=1" \
+                        "lo${index}_$output when v($output)=[expr {$vdd * 0.2}] td=${start}n $direction=1" \
+                        "hi${index}_$output when v($output)=[expr {$vdd * 0.8}] td=${start}n $direction=1" \
+                        "end${index}_$output find v($output) at=[expr {$end - 0.01}]n"]
+                    foreach measure $measures {
+                        set name [lindex $measure 0]
+                        lappend lines "meas tran $measure" "echo \"result ${name}_$point \$&$name\""
+                        lappend expected ${name}_$point
+                    }
+                }
+                foreach supply $supplies {
+                    set source v[string tolower $supply]
+                    # the standing current is a mean over the last ns before the edge, because
+                    # the source current rings by tens of nA from step to step
+                    foreach {name measure} [list \
+                            q${index}_$supply "integ i($source) from=${start}n to=${end}n" \
+                            i${index}_$supply "avg i($source) from=[expr {$start - 1.0}]n to=${start}n"] {
+                        lappend lines "meas tran $name $measure" "echo \"result ${name}_$point \$&$name\""
+                        lappend expected ${name}_$point
+                    }
+                }
+            }
+            incr j
+        }
+        incr i
+    }
+    lappend lines .endc .end
+    write_deck $folder arc.sp $lines
+    set results [parse_results [run_ngspice $folder arc.sp] $expected]
+    return [arc_figures $cell $corner $input $switching $results]
+}
+
+proc char::write_deck {folder name lines} {
+    file mkdir $folder
+    set channel [open [file join $folder $name] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Delay, slew and internal energy tables from one arc job's raw results
+proc char::arc_figures {cell corner input switching results} {
+    set info [cell_info $cell]
+    set grid [grid $cell]
+    set vdd [dict get $corner vdd]
+    set figures {}
+    set i 0
+    foreach slew [dict get $grid slews] {
+        set j 0
+        foreach load [dict get $grid loads] {
+            set times [edge_times $slew $load]
+            set point ${i}_$j
+            foreach {edge index start end} [list rise 1 [dict get $times t1] [dict get $times t2] \
+                                                 fall 2 [dict get $times t2] [dict get $times stop]] {
+                if {![dict exists $switching $edge]} {
+                    continue
+                }
+                set energy 0.0
+                foreach supply [dict get $info supplies] {
+                    set volts [supply_volts $corner $supply]
+                    set charge [expr {-[dict get $results q${index}_${supply}_$point]}]
+                    set leakage [expr {-[dict get $results i${index}_${supply}_$point] * ($end - $start) * 1e-9}]
+                    set energy [expr {$energy + $volts * ($charge - $leakage)}]
+                }
+                foreach {output outedge} [dict get $switching $edge] {
+                    set rail [expr {$outedge eq "rise" ? $vdd : 0.0}]
+                    settled [dict get $results end${index}_${output}_$point] $rail $vdd \
+                        "$cell $output after $input $edge at slew $slew ns, load $load pF"
+                    set delay [expr {[dict get $results d${index}_${output}_$point] * 1e9}]
+                    set slewout [expr {abs([dict get $results hi${index}_${output}_$point] \
+                                         - [dict get $results lo${index}_${output}_$point]) * 1e9}]
+                    if {$delay <= 0 || $slewout <= 0} {
+                        error "$cell $output after $input $edge: delay $delay ns and slew $slewout ns must be positive"
+                    }
+                    if {$outedge eq "rise"} {
+                        set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+                    }
+                    dict set figures $output $outedge delay $point $delay
+                    dict set figures $output $outedge slew $point $slewout
+                    # pJ, the Liberty energy unit with pF and V
+                    dict set figures $output $outedge energy $point [expr {$energy * 1e12}]
+                }
+            }
+            incr j
+        }
+        incr i
+    }
+    return $figures
+}
+
+# Input capacitance: charge that the input source delivers over one edge, over the swing
+proc char::capacitance_job {folder cell corner input netlist} {
+    set info [cell_info $cell]
+    set side {}
+    foreach {pin supply} [dict get $info inputs] {
+        if {$pin ne $input} {
+            dict set side $pin 0
+        }
+    }
+    set vin [supply_volts $corner [dict get [dict get $info inputs] $input]]
+    set times [edge_times 0.05 0.001]
+    dict with times {}
+
+    set lines [list "* $cell input capacitance of $input, corner [dict get $corner name]"]
+    lappend lines {*}[model_lines $corner]
+    lappend lines ".param ramp=${ramp}n quick=${quick}n ts=${ts}n t1=${t1}n t2=${t2}n"
+    lappend lines {*}[supply_lines $corner]
+    foreach {pin level} $side {
+        lappend lines "v_$pin $pin 0 0"
+    }
+    lappend lines [edge_source $input $vin]
+    foreach {output function} [dict get $info outputs] {
+        lappend lines "c_$output $output 0 1f"
+    }
+    lappend lines {*}[dict get $netlist body]
+    lappend lines .control "set num_threads=1" "tran 1p ${stop}n" \
+        "meas tran q_rise integ i(v_$input) from=${t1}n to=${t2}n" "echo \"result q_rise \$&q_rise\"" \
+        "meas tran q_fall integ i(v_$input) from=${t2}n to=${stop}n" "echo \"result q_fall \$&q_fall\"" \
+        .endc .end
+    write_deck $folder capacitance.sp $lines
+    set results [parse_results [run_ngspice $folder capacitance.sp] {q_rise q_fall}]
+    return [capacitance_figures $results $vin "$cell $input"]
+}
+
+# pF; the source delivers charge on a rising edge and takes it back on a falling one
+proc char::capacitance_figures {results vin what} {
+    set rise [expr {-[dict get $results q_rise] / $vin * 1e12}]
+    set fall [expr {[dict get $results q_fall] / $vin * 1e12}]
+    if {$rise <= 0 || $fall <= 0} {
+        error "$what: charge over swing gives $rise and $fall pF, which must be positive"
+    }
+    return [dict create rise $rise fall $fall]
+}
+
+# Leakage of one input state, per supply: a short transient sets the state,
+# its end values seed .nodeset, and .op gives the currents
+proc char::leakage_job {folder cell corner vector netlist} {
+    set info [cell_info $cell]
+    set name [dict get $corner name]
+    set levels [evaluate $cell $vector]
+    set vdd [dict get $corner vdd]
+
+    set sources {}
+    foreach {pin level} $vector {
+        set volts [supply_volts $corner [dict get [dict get $info inputs] $pin]]
+        # each input makes one edge into its state, so that bistable nodes settle
+        if {$level} {
+            lappend sources "v_$pin $pin 0 pwl(0 0 0.5n 0 0.55n $volts)"
+        } else {
+            lappend sources "v_$pin $pin 0 pwl(0 $volts 0.5n $volts 0.55n 0)"
+        }
+    }
+
+    set lines [list "* $cell state {$vector}, setting transient, corner $name"]
+    lappend lines {*}[model_lines $corner] {*}[supply_lines $corner] {*}$sources
+    lappend lines {*}[dict get $netlist body]
+    lappend lines .control "set num_threads=1" "tran 2p 10n"
+    set nodes [dict get $netlist nodes]
+    set index 0
+    foreach node $nodes {
+        lappend lines "meas tran n$index find v($node) at=10n" "echo \"result n$index \$&n$index\""
+        lappend expected n$index
+        incr index
+    }
+    lappend lines .endc .end
+    write_deck $folder setting.sp $lines
+    set setting [parse_results [run_ngspice $folder setting.sp] $expected]
+
+    set lines [list "* $cell state {$vector}, operating point, corner $name"]
+    lappend lines {*}[model_lines $corner] {*}[supply_lines $corner]
+    foreach {pin level} $vector {
+        set volts [supply_volts $corner [dict get [dict get $info inputs] $pin]]
+        lappend lines "v_$pin $pin 0 [expr {$level ? $volts : 0}]"
+    }
+    set index 0
+    foreach node $nodes {
+        if {$node ni {VDDH VDDL VSS} && ![dict exists $vector $node]} {
+            lappend lines ".nodeset v($node)=[dict get $setting n$index]"
+        }
+        incr index
+    }
+    lappend lines {*}[dict get $netlist body]
+    set expected {}
+    lappend lines .control "set num_threads=1" op
+    foreach supply [dict get $info supplies] {
+        set source v[string tolower $supply]
+        lappend lines "let i_$supply = i($source)" "echo \"result i_$supply \$&i_$supply\""
+        lappend expected i_$supply
+    }
+    foreach {output level} $levels {
+        lappend lines "let v_$output = v($output)" "echo \"result v_$output \$&v_$output\""
+        lappend expected v_$output
+    }
+    lappend lines .endc .end
+    write_deck $folder op.sp $lines
+    set results [parse_results [run_ngspice $folder op.sp] $expected]
+
+    foreach {output level} $levels {
+        settled [dict get $results v_$output] [expr {$level ? $vdd : 0.0}] $vdd "$cell $output in state {$vector}"
+    }
+    # pW per supply
+    set power {}
+    foreach supply [dict get $info supplies] {
+        set volts [supply_volts $corner $supply]
+        dict set power $supply [expr {-[dict get $results i_$supply] * $volts * 1e12}]
+    }
+    return $power
+}

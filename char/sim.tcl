@@ -1,0 +1,145 @@
+# ngspice decks and their results
+
+namespace eval char {
+    # share of the swing within which an output must have settled
+    variable level_tolerance 0.1
+    # the least time an edge is given to settle (ns)
+    variable settle_ns 5.0
+}
+
+# Body, ports and nodes of the flat netlist that signoff extract writes
+proc char::read_netlist {path cell} {
+    if {![file readable $path]} {
+        error "no extracted netlist at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set body {}
+    set ports {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> portlist]} {
+            set ports [string trim $portlist]
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 2
+            break
+        }
+        if {$inside && [string trim $line] ne "" && ![string match "\\**" $line]} {
+            lappend body $line
+        }
+    }
+    if {$inside != 2} {
+        error "$path holds no complete subcircuit $cell"
+    }
+
+    # node names of transistors (first four) and capacitors (first two)
+    set nodes {}
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        switch -regexp -- [string index [lindex $words 0] 0] {
+            {[Xx]} {set count 4}
+            {[Cc]} {set count 2}
+            {[Rr]} {set count 2}
+            default {error "$path: cannot read the line '$line'"}
+        }
+        foreach node [lrange $words 1 $count] {
+            if {$node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    return [dict create body $body ports $ports nodes $nodes]
+}
+
+proc char::model_lines {corner} {
+    set process [dict get $corner process]
+    return [list \
+        ".lib cornerMOShv.lib mos_$process" \
+        ".lib cornerMOSlv.lib mos_$process" \
+        ".param vdd=[dict get $corner vdd] vddl=[dict get $corner vddl]" \
+        ".temp [dict get $corner temp]" \
+        ".option reltol=1e-4"]
+}
+
+# Supply sources; the cell's body is placed at the top level, so every node
+# keeps the name that the extracted netlist gives it
+proc char::supply_lines {corner} {
+    return [list \
+        "vvddh VDDH 0 \{vdd\}" \
+        "vvddl VDDL 0 \{vddl\}" \
+        "vvss VSS 0 0"]
+}
+
+proc char::supply_volts {corner supply} {
+    switch -- $supply {
+        VDDH {return [dict get $corner vdd]}
+        VDDL {return [dict get $corner vddl]}
+        VSS {return 0.0}
+    }
+    error "unknown supply $supply"
+}
+
+# Run ngspice on a deck in its own folder; returns the log text
+proc char::run_ngspice {folder deck} {
+    global env
+    set folder [file normalize $folder]
+    set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    file copy -force $init [file join $folder .spiceinit]
+    set log [file join $folder [file rootname $deck].log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec env PDK=ihp-sg13g2 ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {$failed} {
+        error "ngspice failed on [file join $folder $deck]: $message"
+    }
+    return $text
+}
+
+# Results are 'result NAME VALUE' lines; any other line that names a result,
+# a failed measurement or an error voids the run
+proc char::parse_results {text expected} {
+    set results {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {failed|^error|\serror[: ]|no such vector|not found} $line]} {
+            error "ngspice reported: [string trim $line]"
+        }
+        if {![string match "result*" $line]} {
+            continue
+        }
+        if {![regexp {^result ([A-Za-z0-9_]+) (\S+)$} [string trim $line] -> name value]
+                || ![string is double -strict $value]} {
+            error "cannot read the ngspice line '[string trim $line]'"
+        }
+        if {[dict exists $results $name]} {
+            error "ngspice gave $name twice"
+        }
+        dict set results $name $value
+    }
+    foreach name $expected {
+        if {![dict exists $results $name]} {
+            error "ngspice gave no value for $name"
+        }
+    }
+    return $results
+}
+
+proc char::settled {value rail swing what} {
+    variable level_tolerance
+    if {abs($value - $rail) > $level_tolerance * $swing} {
+        error "$what is at [format %.4g $value] V, more than [expr {$level_tolerance * 100}]% of $swing V from $rail V"
+    }
+}
+
+# ramp time of a full-swing edge for a 20% to 80% slew
+proc char::ramp {slew} {
+    return [expr {$slew / 0.6}]
+}

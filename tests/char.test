@@ -1,0 +1,174 @@
+# Characteriser: corner table, ngspice results, limits, picks and figures
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char char.tcl]
+set cases [file join $root tests cases]
+set scratch [file join $root build test char]
+file mkdir $scratch
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+# corner table
+
+test corners-read {both corners with their vddl} -body {
+    lmap corner [char::corners [case limits_good.toml]] {
+        list [dict get $corner name] [dict get $corner process] [dict get $corner vddl]
+    }
+} -result {{typ_1p2V_3p3V_25C tt 1.2} {slow_1p08V_3p0V_125C ss 1.08}}
+
+test corners-project {the project's own limits file reads} -body {
+    llength [char::corners $char::limits]
+} -result 2
+
+test corners-missing-corner {a table without the slow corner fails} -body {
+    char::corners [case limits_typical_only.toml]
+} -returnCodes error -match glob -result "*no corner at process ss"
+
+test corners-missing-parameter {a corner without vddl fails} -body {
+    char::corners [case limits_no_vddl.toml]
+} -returnCodes error -match glob -result "*slow_1p08V_3p0V_125C has no vddl parameter"
+
+test corners-nokit {a kit that is not on this machine fails} -body {
+    char::corners [case limits_nokit.toml]
+} -returnCodes error -match glob -result "*kit is nokit*"
+
+test corners-garbled {a value that is not TOML fails} -body {
+    char::corners [case limits_garbled.toml]
+} -returnCodes error -match glob -result "*cannot read the value '125 degrees'"
+
+test corners-missing-file {a missing limits file fails} -body {
+    char::corners [case limits_absent.toml]
+} -returnCodes error -match glob -result "no limits file at *"
+
+# ngspice results
+
+test results-read {result lines become figures} -body {
+    char::parse_results "header\nresult d1_Y_0_0 2.5e-11\nresult q_rise -1.2E-14\n" {d1_Y_0_0 q_rise}
+} -result {d1_Y_0_0 2.5e-11 q_rise -1.2E-14}
+
+test results-garbled {a result line with no number fails} -body {
+    char::parse_results "result d1_Y_0_0 \nresult q_rise 1e-15\n" {d1_Y_0_0 q_rise}
+} -returnCodes error -match glob -result "cannot read the ngspice line 'result d1_Y_0_0'"
+
+test results-garbled-value {a result line with a word for a value fails} -body {
+    char::parse_results "result d1_Y_0_0 nan_value\n" {d1_Y_0_0}
+} -returnCodes error -match glob -result "cannot read the ngspice line*"
+
+test results-failed-measure {a failed measurement fails} -body {
+    char::parse_results " meas tran d1 trig v(a) val=1.65 rise=5 targ v(y) val=1.65 fall=1 failed!\nresult d1 1e-11\n" {d1}
+} -returnCodes error -match glob -result "ngspice reported: meas tran d1*failed!"
+
+test results-error {an ngspice error line fails} -body {
+    char::parse_results "Error: unknown subckt: x0 y a vss vss nokit_nmos\nresult d1 1e-11\n" {d1}
+} -returnCodes error -match glob -result "ngspice reported: Error: unknown subckt*"
+
+test results-missing {an expected figure that ngspice did not give fails} -body {
+    char::parse_results "result d1 1e-11\n" {d1 s1}
+} -returnCodes error -result "ngspice gave no value for s1"
+
+test results-twice {a figure given twice fails} -body {
+    char::parse_results "result d1 1e-11\nresult d1 2e-11\n" {d1}
+} -returnCodes error -result "ngspice gave d1 twice"
+
+# extracted netlists
+
+test netlist-read {the extracted inverter has its ports and nodes} -body {
+    set netlist [char::read_netlist [file join $char::build extracted ts33_inv_1.spice] ts33_inv_1]
+    list [dict get $netlist ports] [lsort [dict get $netlist nodes]]
+} -result {{A Y VDDH VDDL VSS} {A VDDH VDDL VSS Y}}
+
+test netlist-missing {a missing extracted netlist fails} -body {
+    char::read_netlist [file join $scratch absent.spice] ts33_inv_1
+} -returnCodes error -match glob -result "no extracted netlist at *"
+
+test netlist-garbled {a netlist line the reader does not know fails} -body {
+    char::read_netlist [case netlist_garbled.spice] ts33_inv_1
+} -returnCodes error -match glob -result "*cannot read the line 'Q3 Y A VSS npn13G2'"
+
+test netlist-unended {a netlist cut off before .ends fails} -body {
+    char::read_netlist [case netlist_unended.spice] ts33_inv_1
+} -returnCodes error -match glob -result "*holds no complete subcircuit ts33_inv_1"
+
+test ngspice-failed-run {a run on a model that no kit here has fails} -body {
+    set corner [char::corner $char::limits typ_1p2V_3p3V_25C]
+    set netlist [char::read_netlist [case netlist_unknown_model.spice] ts33_inv_1]
+    char::capacitance_job [file join $scratch unknown_model] ts33_inv_1 $corner A $netlist
+} -returnCodes error -match glob -result "*"
+
+test ngspice-failed-run-names {the failed run names the missing model or ngspice's failure} -body {
+    set corner [char::corner $char::limits typ_1p2V_3p3V_25C]
+    set netlist [char::read_netlist [case netlist_unknown_model.spice] ts33_inv_1]
+    catch {char::capacitance_job [file join $scratch unknown_model] ts33_inv_1 $corner A $netlist} message
+    regexp -nocase {ngspice failed|ngspice reported|nokit_nmos} $message
+} -result 1
+
+# limits the characteriser applies
+
+test settled-inside {an output 9.9% of the swing from its rail has settled} -body {
+    char::settled 0.3267 0.0 3.3 "Y"
+} -result {}
+
+test settled-past {an output 10.1% of the swing from its rail has not settled} -body {
+    char::settled 0.3333 0.0 3.3 "Y"
+} -returnCodes error -match glob -result "Y is at 0.3333 V, more than 10.0% of 3.3 V from 0.0 V"
+
+test settled-past-high {the same below the upper rail} -body {
+    char::settled [expr {3.3 - 0.3333}] 3.3 3.3 "Y"
+} -returnCodes error -match glob -result "Y is at 2.967 V*"
+
+test capacitance-sign {charge of the wrong sign fails} -body {
+    char::capacitance_figures {q_rise 1.8e-14 q_fall 1.8e-14} 3.3 "ts33_inv_1 A"
+} -returnCodes error -match glob -result "ts33_inv_1 A: charge over swing gives *must be positive"
+
+test capacitance-value {charge over swing in pF} -body {
+    set figures [char::capacitance_figures {q_rise -1.65e-14 q_fall 1.32e-14} 3.3 "A"]
+    list [format %.4f [dict get $figures rise]] [format %.4f [dict get $figures fall]]
+} -result {0.0050 0.0040}
+
+# picks of a greatest value, in both orders
+
+test greatest-orders {the greatest of unequal values in both orders} -body {
+    list [char::greatest {0.39 0.88} x] [char::greatest {0.88 0.39} x]
+} -result {0.88 0.88}
+
+test greatest-empty {no value fails} -body {
+    char::greatest {} "Y leakage"
+} -returnCodes error -result "no value for Y leakage"
+
+test greatest-garbled {a value that is not a number fails} -body {
+    char::greatest {0.3 abc} "Y leakage"
+} -returnCodes error -result "Y leakage: 'abc' is not a number"
+
+test worst-state-orders {the worst leakage state in both orders} -body {
+    set low {{A 0} {VDDH 0.39 VDDL 0.0}}
+    set high {{A 1} {VDDH 0.80 VDDL 0.08}}
+    list [char::worst_state [concat $low $high] leak] [char::worst_state [concat $high $low] leak]
+} -result {0.88 0.88}
+
+test worst-state-supplies {a state's supplies add up before the pick} -body {
+    # one state leaks most from VDDH, the other most in total
+    char::worst_state {{A 0} {VDDH 0.50 VDDL 0.0} {A 1} {VDDH 0.40 VDDL 0.30}} leak
+} -result 0.7
+
+test slowest-side-orders {the slowest side state at each point, in both orders} -body {
+    set fast {0_0 0.10 0_1 0.30}
+    set slow {0_0 0.20 0_1 0.25}
+    list [char::slowest [list $fast $slow] d] [char::slowest [list $slow $fast] d]
+} -result {{0_0 0.20 0_1 0.30} {0_0 0.20 0_1 0.30}}
+
+test slowest-side-missing {a side state without a point fails} -body {
+    char::slowest {{0_0 0.1 0_1 0.3} {0_0 0.2}} "A to Y cell_rise"
+} -returnCodes error -result "A to Y cell_rise: a side state has no value at point 0_1"
+
+# sense of an arc
+
+test sense-edges {a rising A gives a falling Y in ts33_inv_1} -body {
+    list [char::arc_edges ts33_inv_1 A rise] [char::arc_edges ts33_inv_1 A fall] \
+        [char::timing_sense ts33_inv_1 A Y]
+} -result {{{} Y fall} {{} Y rise} negative_unate}
+
+cleanupTests

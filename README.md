@@ -7,22 +7,23 @@ and the 1.2 V supply VDDL on a Metal2 rail at mid-height. The library is meant f
 a buffer, ties, a tap and fill cells to complete a row.
 
 Every layout is drawn by Magic Tcl under `layout/`, which calls the kit's device generators. GDS, Magic
-views and extracted netlists are built output and are never committed. The committed LEF is compared with
-the rebuilt one on every run.
+views and extracted netlists are built output and are never committed. The Liberty files in `lib/` come
+from our own characteriser in `char/`, which simulates the netlists that `signoff extract` writes. The
+committed LEF, Liberty and Verilog are compared with the rebuilt ones on every run.
 
 ## Cells
 
 | cell | function | state |
 |---|---|---|
-| ts33_inv_1 | Y = !A on VDDH | drawn, DRC and LVS clean |
-| ts33_tap | substrate and NWell ties, row end cap | drawn, DRC and LVS clean |
+| ts33_inv_1 | Y = !A on VDDH | drawn and characterised at the typical and slow corners |
+| ts33_tap | substrate and NWell ties, row end cap | drawn, with a stated bench in place of logic |
 
 Every other cell of the library is still open and listed in `signoff/pending`.
 
 ## Tools
 
-The build needs the ihp-sg13g2 kit under `$PDK_ROOT`, Magic, KLayout, Netgen and ngspice, and the
-sign-off command `signoff`. `signoff run signoff/ts33.toml` is the project's sign-off. Only a run whose
+The build needs the ihp-sg13g2 kit under `$PDK_ROOT`, Magic, KLayout, Netgen and ngspice, Tcl 8.6,
+Python 3 with the liberty-parser package from PyPI, and the sign-off command `signoff`. `signoff run signoff/ts33.toml` is the project's sign-off. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, which `make test` prints at the end.
 
@@ -30,12 +31,14 @@ list, which `make test` prints at the end.
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell's GDS and LEF under `build/` |
-| `make test` | builds, runs `signoff run signoff/ts33.toml` and prints `signoff/pending` |
+| `make` | builds every cell's GDS, LEF, extracted netlist, Liberty and Verilog under `build/` |
+| `make test` | builds, runs the own tests and `signoff run signoff/ts33.toml`, and prints `signoff/pending` |
+| `make views-update` | copies the rebuilt LEF, Liberty and Verilog over the committed ones |
 
 `.ci/run` installs what the build needs, runs with an empty HOME and calls `make test`.
 
 ## Documents
 
 - `doc/row_template.rst`: the row template's numbers and the rule behind each.
+- `doc/characterisation.rst`: how the Liberty files are made and tested.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the run that covers each.
