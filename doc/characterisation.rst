@@ -97,8 +97,8 @@ agree with the SG13G2 Process Specification, section 2.16.
 Figures
 -------
 
-ts33_inv_1 at the typical corner, input slew 0.2 ns and load 5 fF, from ``make test`` at the commit
-that added the characteriser:
+ts33_inv_1 at the typical corner, input slew 0.2 ns and load 5 fF, from ``make test`` at commit
+e6b8dfb (``lib/ts33_typ_1p2V_3p3V_25C.lib``):
 
 ==================  ========
 figure              value
