@@ -1,7 +1,7 @@
 # ts33: layouts, views, characterisation and sign-off
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := ts33_inv_1 ts33_tap
-LOGIC := ts33_inv_1
+CELLS := ts33_inv_1 ts33_inv_2 ts33_tap ts33_fill_1 ts33_fill_2 ts33_fill_4 ts33_fill_8
+LOGIC := ts33_inv_1 ts33_inv_2
 CORNERS := typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C
 TYPICAL := build/lib/ts33_typ_1p2V_3p3V_25C.lib
 JOBS ?= $(shell nproc)
@@ -11,6 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/ts33_%.lib)
 VERILOG := $(LOGIC:%=build/verilog/%.v)
+BLOCK := build/block/ts33_block.odb
 
 # prints how long a stage took, for the CI budget
 define timed
@@ -18,9 +19,9 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all layout extract characterise views views-update tests test clean
+.PHONY: all layout extract characterise views views-update block tests test clean
 
-all: views
+all: views block
 
 layout: $(GDS)
 
@@ -49,6 +50,17 @@ build/verilog/%.v: verilog/%.v $(TYPICAL) char/specify.py
 
 views: $(GDS) $(LIBS) $(VERILOG)
 
+block: $(BLOCK) build/block/ts33_block.gds
+
+# the flow writes the DEF, the database and the netlist together
+$(BLOCK): block/flow.tcl block/ts33_block.v $(GDS) $(LIBS)
+	@mkdir -p build/log
+	openroad -exit -no_init block/flow.tcl > build/log/block.log 2>&1 || { tail -30 build/log/block.log; exit 1; }
+	@test -s build/block/ts33_block.def || { echo "block: no DEF written"; exit 1; }
+
+build/block/ts33_block.gds: $(BLOCK) block/stream.py
+	python3 block/stream.py build/block/ts33_block.def build/gds $@
+
 # copy rebuilt views over the committed ones after a change
 views-update: views
 	cp $(CELLS:%=build/lef/%.lef) lef/
@@ -63,6 +75,7 @@ test:
 	$(call timed,extraction,$(MAKE) --no-print-directory -j1 extract)
 	$(call timed,characterisation,$(MAKE) --no-print-directory characterise)
 	$(call timed,views,$(MAKE) --no-print-directory views)
+	$(call timed,block,$(MAKE) --no-print-directory block)
 	$(call timed,own tests,$(MAKE) --no-print-directory tests)
 	$(call timed,signoff,signoff run signoff/ts33.toml)
 	@echo "signoff/pending:"

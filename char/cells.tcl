@@ -21,6 +21,11 @@ proc char::cell {name args} {
 
 char::family hv_gate {0.05 0.2 0.6 1.5} {0.001 0.005 0.015 0.04}
 
+# Twice the drive, so twice the loads, but starting at 4 fF. With a 1.5 ns input edge ts33_inv_2's Y
+# passes 50% before A does below about 3 fF at the typical corner, and the characteriser refuses a
+# negative delay. One ts33_inv_1 input is already 5.7 fF.
+char::family hv_gate_2 {0.05 0.2 0.6 1.5} {0.004 0.01 0.03 0.08}
+
 char::cell ts33_inv_1 \
     ports {A Y VDDH VDDL VSS} \
     inputs {A VDDH} \
@@ -28,9 +33,22 @@ char::cell ts33_inv_1 \
     liberty_function {Y "!A"} \
     family hv_gate
 
+char::cell ts33_inv_2 \
+    ports {A Y VDDH VDDL VSS} \
+    inputs {A VDDH} \
+    outputs {Y {!A}} \
+    liberty_function {Y "!A"} \
+    family hv_gate_2
+
 char::cell ts33_tap \
     ports {VDDH VDDL VSS} \
     logic 0
+
+foreach sites {1 2 4 8} {
+    char::cell ts33_fill_$sites \
+        ports {VDDH VDDL VSS} \
+        logic 0
+}
 
 proc char::cell_info {name} {
     variable cells

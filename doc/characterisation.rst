@@ -37,8 +37,9 @@ figure                 method
 delay                  50% of the input pin's own supply to 50% of VDDH
 slew                   20% to 80% of VDDH, ``slew_derate_from_library`` 1
 input edge             a straight rail-to-rail ramp lasting slew / 0.6, as signoff drives it
-table grid             4 input slews by 4 loads per family; ``hv_gate`` is 0.05, 0.2, 0.6, 1.5 ns by
-                       1, 5, 15, 40 fF
+table grid             4 input slews by 4 loads per family; ``hv_gate`` (ts33_inv_1) is 0.05, 0.2,
+                       0.6, 1.5 ns by 1, 5, 15, 40 fF, and ``hv_gate_2`` (ts33_inv_2) the same
+                       slews by 4, 10, 30, 80 fF
 side states            every side state that lets the output switch is run; each table takes the
                        slowest value at each point
 input capacitance      charge that the input source delivers over one edge at 50 ps, divided by the
@@ -57,6 +58,10 @@ bistable core is in a known state. Every output must have settled within 10% of 
 next edge, otherwise the job fails. The standing current is taken as a mean because the supply current
 of an idle cell rings by tens of nA from one time step to the next, and a single sample put up to 4 fJ
 of error into one energy entry at the slow corner.
+
+The loads of ``hv_gate_2`` start at 4 fF because below about 3 fF, with a 1.5 ns input edge,
+ts33_inv_2's falling Y crosses 50% before A does, and the characteriser refuses a negative delay. The
+smallest load a real net gives is one inverter input, 5.7 fF.
 
 A job fails, and with it ``make``, when the extracted netlist is missing or has a line the reader does
 not know, when ngspice exits with an error or prints an error or a failed measurement, when an expected

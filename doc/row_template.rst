@@ -29,10 +29,11 @@ signal pins                   Metal1, each holding a Via1 landing at x = 0.48 k 
 
 Rows alternate R0 and MX, so each rail is shared by two rows. The VDDL rail sits at half height, so it
 stays at y = 3.78 in both orientations and abutted cells form one wire along the row. Every row cell
-carries the rail as pin VDDL with SHAPE ABUTMENT, also a cell with no device on VDDL (ts33_inv_1 and
-ts33_tap today), so that an inverter, a tap or a filler never breaks it. Whether a cell with no VDDL
-device keeps it as a pin or turns it into an obstruction is settled with the block flow, by what the
-router and OpenSTA accept.
+carries the rail as pin VDDL with SHAPE ABUTMENT, also a cell with no device on VDDL (the inverters,
+the tap and the fill cells today), so that no cell ever breaks it. A pin rather than an obstruction is
+what the block needs: pdngen's VDDL stripe lies over the end cap's rail, the router treats the rail as
+VDDL's own metal, OpenSTA reads the Liberty pg_pin VDDL with no complaint, and signoff's routed check
+finds the block clean in DRC and LVS.
 
 A Via1 landing on Metal1 is 0.29 by 0.21 um in the kit's technology LEF, so a pin at x = 0.48 k covers
 at least x = 0.48 k - 0.145 to 0.48 k + 0.145. The y ranges keep a via clear of the Metal1 rails and of
@@ -93,20 +94,29 @@ LU.b (SG13G2 Layout Rules, section 7.2.2) ask for a tie within 20 um of every de
 ts33_tap at both row ends and so that every cell lies within 18 um of a tap in its own row. A cell with
 an LV island carries its own VDDL tie inside the island.
 
-The first two cells
--------------------
+Cells drawn so far
+------------------
 
 ============  =====  ==========  ==========================================================
 cell          sites  area        contents
 ============  =====  ==========  ==========================================================
 ts33_inv_1    4      14.515 um2  HV NMOS 1.0/0.45 um, HV PMOS 2.0/0.40 um, A at x = 0.48,
                                  Y at x = 1.44
+ts33_inv_2    6      21.773 um2  HV NMOS 2 x 1.0/0.45 um, HV PMOS 2 x 2.0/0.40 um, shared
+                                 drain on Y at x = 1.44, A at x = 0.48
 ts33_tap      4      14.515 um2  substrate tie 1.30 by 0.40 um, NWell tie 0.68 by 1.50 um
+ts33_fill_1   1      3.629 um2   rails, VDDL rail, NWell band and ThickGateOx only
+ts33_fill_2   2      7.258 um2   the same
+ts33_fill_4   4      14.515 um2  the same
+ts33_fill_8   8      29.030 um2  the same
 ============  =====  ==========  ==========================================================
 
-Both need four sites. An HV device with one gate is 1.08 (PMOS) to 1.13 um (NMOS) of Activ across, and with 0.31 um
-to each side that is more than three sites. The NWell tie must sit 0.62 um inside the NWell on every
-side, and the end cap's outer side is a free NWell edge, which again gives more than three sites.
+The inverters and the tap need four sites at least. An HV device with one gate is 1.08 (PMOS) to
+1.13 um (NMOS) of Activ across, and with 0.31 um to each side that is more than three sites. The NWell
+tie must sit 0.62 um inside the NWell on every side, and the end cap's outer side is a free NWell edge,
+which again gives more than three sites. ts33_inv_2 uses two fingers because P+ Activ in the NWell band
+can be 2.12 um wide at most. A fill cell alone is narrower than NW.a and TGO.f allow, which is fine
+because it only ever stands between other row cells, whose NWell and ThickGateOx it joins.
 
 The picture shows ts33_inv_1 to scale in y (x is stretched two times). Coordinates are in um.
 

@@ -1,0 +1,3 @@
+* ts33_fill_2: filler of 2 sites, rails and wells only
+.subckt ts33_fill_2 VDDH VDDL VSS
+.ends

@@ -1,0 +1,89 @@
+Block
+=====
+
+``block/ts33_block.v`` is a small block on ts33 rows that uses every row cell of the library. It is
+structural Verilog and instantiates each logic cell by name, and the flow adds the taps and fill cells.
+Today it holds eight lanes of ts33_inv_1, ts33_inv_2 and ts33_inv_1 between the ports ``in`` and
+``out``. It grows with the library: every new row cell joins it in the step that draws it, and
+signoff's routed check fails when a row cell is missing from the routed block.
+
+Flow
+----
+
+``make block`` runs ``openroad -exit -no_init block/flow.tcl`` from the project's root and then
+``python3 block/stream.py``. The flow reads the kit's technology LEF, ``lef/ts33_site.lef``, the built
+cell LEF in ``build/lef`` and the typical Liberty, and then:
+
+#. makes seven ts33_site rows, alternating N and FS, in a core of 48.00 by 52.92 um;
+#. places ts33_tap as the end cap of every row and inside the rows with ``tapcell -distance 18``;
+#. builds the supplies with pdngen (below);
+#. places the pins on Metal3 and Metal4, places the cells globally and in detail, and fills every
+   gap with ts33_fill_8, _4, _2 and _1;
+#. routes globally and in detail with ``-or_seed 1`` on one thread, and writes
+   ``build/block/ts33_block.def``, ``.odb`` and ``.v``.
+
+``block/stream.py`` reads the DEF in KLayout through the kit's layer map, so the block pins land on
+the kit's pin datatypes, and takes every cell from its own GDS in ``build/gds``. A cell with no GDS is
+an error. The result, ``build/block/ts33_block.gds``, is what signoff's routed check runs the kit's DRC
+and LVS on.
+
+Supplies
+--------
+
+========  =========================================================================================
+net       wiring
+========  =========================================================================================
+VDDH      Metal1 follow-pin rails, Metal4 stripes 1.0 um wide at 14.4 um pitch, Metal5 stripes
+VSS       the same, on the other rails and stripes
+VDDL      the cells' own Metal2 rails, abutted along each filled row; one Metal2 stripe 0.44 um wide
+          over the end-cap column at each row end, from the bottom to the top of the block, joined to
+          Metal5 VDDL stripes
+========  =========================================================================================
+
+OpenROAD does not route a secondary supply to cell pins, so VDDL reaches the cells only by abutment.
+That is why every row cell carries the rail and why every row must be filled without a gap. The Metal2
+stripes are drawn with ``-extend_to_boundary``, because pdngen otherwise trims a stripe to its
+outermost via, which left the outer rows of a seven-row block without VDDL (design review, finding 1).
+
+tapcell staggers its taps between rows, so an interior row gets a tap only every second distance. With
+``-distance 18`` the widest space between taps in a row is 32.64 um, and no point of a cell lies more
+than 16.32 um from a tap.
+
+Checks
+------
+
+signoff's routed check compares every row cell in the block with its drawn layout and runs the kit's
+DRC and LVS on the merged GDS. Two checks of our own read the routed DEF, in ``block/def_checks.tcl``:
+
+================  ==============================================================================
+check             passes when
+================  ==============================================================================
+vddl_reach        every row is covered by placed cells from its first to its last site, with no
+                  gap or overlap, and a VDDL Metal2 stripe overlaps the row's rail
+tap_distance      every point of every placed cell other than ts33_tap lies within 18 um of a
+                  ts33_tap in its own row
+================  ==============================================================================
+
+``tests/block.test`` runs both on the routed block and on small DEF cases in ``tests/cases``: a stripe
+that stops one row short, a row with a one-site gap, cells at 18.5 and 17.5 um from their tap, two cells
+at unequal distances in both orders, a cell between taps whose middle is farther than its edges, a row
+with no tap, a garbled COMPONENTS line, a master with no LEF and a missing DEF.
+
+Figures
+-------
+
+From ``make test`` at commit COMMIT:
+
+==========================  ==============================================================
+figure                      value
+==========================  ==============================================================
+die                         61.44 by 68.04 um
+core                        48.00 by 52.92 um, seven rows
+instances                   130: 16 ts33_inv_1, 8 ts33_inv_2, 23 ts33_tap (14 end caps),
+                            83 fill (54 _8, 9 _4, 8 _2, 12 _1)
+utilisation                 16.0% logic cells, 29.1% with the taps
+detailed routing            0 violations
+worst tap distance          16.32 um (a filler in row 1)
+routed check                DRC clean, LVS 48 devices match
+block stage                 16 s on 8 cores (OpenROAD on one thread)
+==========================  ==============================================================

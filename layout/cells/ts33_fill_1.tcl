@@ -1,0 +1,5 @@
+# ts33_fill_1: rails, NWell band and ThickGateOx only
+
+set width [ts33::frame ts33_fill_1 1]
+ts33::rail_pins
+ts33::seal "CORE SPACER"

@@ -1,0 +1,18 @@
+# a full row whose middle cell is a ts33_undrawn, a master with no LEF
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN undrawn ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 5760 7560 ) ;
+ROW ROW_0 ts33_site 0 0 N DO 12 BY 1 STEP 480 0 ;
+COMPONENTS 3 ;
+    - cap_left ts33_tap + SOURCE DIST + FIXED ( 0 0 ) N ;
+    - odd_0 ts33_undrawn + PLACED ( 1920 0 ) N ;
+    - cap_right ts33_tap + SOURCE DIST + FIXED ( 3840 0 ) FN ;
+END COMPONENTS
+SPECIALNETS 1 ;
+    - VDDL ( * VDDL ) + USE POWER
+      + ROUTED Metal2 440 + SHAPE STRIPE ( 960 0 ) ( 960 7560 ) ;
+END SPECIALNETS
+END DESIGN

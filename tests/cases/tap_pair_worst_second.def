@@ -1,0 +1,20 @@
+# alpha 17.5 um from the right end cap and beta 18.5 um from the left one, so the worst is listed second and sits on the left
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN taps ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 49920 7560 ) ;
+ROW ROW_0 ts33_site 0 0 N DO 104 BY 1 STEP 480 0 ;
+COMPONENTS 4 ;
+    - cap_left ts33_tap + SOURCE DIST + FIXED ( 0 0 ) N ;
+    - cap_right ts33_tap + SOURCE DIST + FIXED ( 48000 0 ) FN ;
+    - alpha ts33_inv_1 + PLACED ( 30500 0 ) N ;
+    - beta ts33_inv_1 + PLACED ( 18500 0 ) N ;
+END COMPONENTS
+SPECIALNETS 1 ;
+    - VDDL ( * VDDL ) + USE POWER
+      + ROUTED Metal2 440 + SHAPE STRIPE ( 960 0 ) ( 960 7560 )
+      NEW Metal2 440 + SHAPE STRIPE ( 48960 0 ) ( 48960 7560 ) ;
+END SPECIALNETS
+END DESIGN

@@ -16,7 +16,9 @@ committed LEF, Liberty and Verilog are compared with the rebuilt ones on every r
 | cell | function | state |
 |---|---|---|
 | ts33_inv_1 | Y = !A on VDDH | drawn and characterised at the typical and slow corners |
+| ts33_inv_2 | Y = !A on VDDH, twice the drive | drawn and characterised at the typical and slow corners |
 | ts33_tap | substrate and NWell ties, row end cap | drawn, with a stated bench in place of logic |
+| ts33_fill_1, _2, _4, _8 | filler | drawn, with a stated bench in place of logic |
 
 Every other cell of the library is still open and listed in `signoff/pending`.
 
@@ -31,7 +33,7 @@ list, which `make test` prints at the end.
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell's GDS, LEF, extracted netlist, Liberty and Verilog under `build/` |
+| `make` | builds every cell's GDS, LEF, extracted netlist, Liberty and Verilog, and the block, under `build/` |
 | `make test` | builds, runs the own tests and `signoff run signoff/ts33.toml`, and prints `signoff/pending` |
 | `make views-update` | copies the rebuilt LEF, Liberty and Verilog over the committed ones |
 
@@ -41,4 +43,5 @@ list, which `make test` prints at the end.
 
 - `doc/row_template.rst`: the row template's numbers and the rule behind each.
 - `doc/characterisation.rst`: how the Liberty files are made and tested.
+- `doc/block.rst`: the block placed and routed on ts33 rows.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the run that covers each.
