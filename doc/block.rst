@@ -72,7 +72,7 @@ with no tap, a garbled COMPONENTS line, a master with no LEF and a missing DEF.
 Figures
 -------
 
-From ``make test`` at commit COMMIT:
+From ``make test`` at commit da167e1:
 
 ==========================  ==============================================================
 figure                      value
