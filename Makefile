@@ -33,8 +33,9 @@ build/gds/%.gds: layout/cells/%.tcl layout/lib/template.tcl layout/build.tcl
 
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/ts33.toml
-	signoff extract signoff/ts33.toml $*
+# one signoff run extracts every cell
+$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice) signoff/ts33.toml
+	signoff extract signoff/ts33.toml $(CELLS)
 
 characterise: $(LIBS)
 
@@ -72,7 +73,7 @@ tests:
 
 test:
 	$(call timed,layouts,$(MAKE) --no-print-directory -j$(JOBS) layout)
-	$(call timed,extraction,$(MAKE) --no-print-directory -j1 extract)
+	$(call timed,extraction,$(MAKE) --no-print-directory extract)
 	$(call timed,characterisation,$(MAKE) --no-print-directory characterise)
 	$(call timed,views,$(MAKE) --no-print-directory views)
 	$(call timed,block,$(MAKE) --no-print-directory block)

@@ -54,23 +54,6 @@ proc char::jobs {cells} {
     return $jobs
 }
 
-proc char::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc char::read_file {path} {
-    if {![file readable $path]} {
-        error "no file at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Job folders and a makefile that runs them in parallel
 proc char::plan {cells} {
     variable build

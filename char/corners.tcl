@@ -4,6 +4,24 @@ namespace eval char {
     variable kit ihp-sg13g2
 }
 
+# Whole text of a file; what names the file in the error
+proc char::read_file {path {what file}} {
+    if {![file readable $path]} {
+        error "no $what at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc char::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc char::toml_value {text where} {
     set text [string trim $text]
     if {[regexp {^"([^"]*)"$} $text -> inner]} {
@@ -28,12 +46,7 @@ proc char::toml_value {text where} {
 # Reads the subset of TOML that a limits file uses: keys, strings, numbers,
 # inline tables and [[corner]] arrays. Anything else is an error.
 proc char::read_limits {path} {
-    if {![file readable $path]} {
-        error "no limits file at $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_file $path "limits file"] \n]
 
     set top {}
     set corners {}

@@ -103,10 +103,7 @@ proc char::arc_job {folder cell corner input side netlist} {
 }
 
 proc char::write_deck {folder name lines} {
-    file mkdir $folder
-    set channel [open [file join $folder $name] w]
-    puts $channel [join $lines \n]
-    close $channel
+    write_file [file join $folder $name] [join $lines \n]\n
 }
 
 # Delay, slew and internal energy tables from one arc job's raw results

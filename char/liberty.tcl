@@ -47,12 +47,7 @@ proc char::worst_state {states what} {
 }
 
 proc char::lef_area {path cell} {
-    if {![file readable $path]} {
-        error "no LEF at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path LEF]
     if {![regexp "MACRO $cell\\M.*?SIZE (\\S+) BY (\\S+) ;" $text -> width height]} {
         error "$path gives no SIZE for $cell"
     }

@@ -9,12 +9,7 @@ namespace eval char {
 
 # Body, ports and nodes of the flat netlist that signoff extract writes
 proc char::read_netlist {path cell} {
-    if {![file readable $path]} {
-        error "no extracted netlist at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_file $path "extracted netlist"]
 
     set body {}
     set ports {}
@@ -95,9 +90,7 @@ proc char::run_ngspice {folder deck} {
     cd $folder
     set failed [catch {exec env PDK=ihp-sg13g2 ngspice -b $deck > $log 2>@1} message]
     cd $here
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [read_file $log "ngspice log"]
     if {$failed} {
         error "ngspice failed on [file join $folder $deck]: $message"
     }
