@@ -1,7 +1,7 @@
 # ts33: layouts, views, characterisation and sign-off
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := ts33_inv_1 ts33_inv_2 ts33_tap ts33_fill_1 ts33_fill_2 ts33_fill_4 ts33_fill_8
-LOGIC := ts33_inv_1 ts33_inv_2
+CELLS := ts33_inv_1 ts33_inv_2 ts33_lsup_se_1 ts33_lsup_cc_1 ts33_tap ts33_fill_1 ts33_fill_2 ts33_fill_4 ts33_fill_8
+LOGIC := ts33_inv_1 ts33_inv_2 ts33_lsup_se_1 ts33_lsup_cc_1
 CORNERS := typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C
 TYPICAL := build/lib/ts33_typ_1p2V_3p3V_25C.lib
 JOBS ?= $(shell nproc)
@@ -19,7 +19,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all layout extract characterise views views-update block tests test clean
+.PHONY: all layout extract characterise views views-update block tests datasheet test clean
 
 all: views block
 
@@ -71,6 +71,10 @@ views-update: views
 tests:
 	tclsh tests/all.tcl
 
+# run after make test, so that the bench figures are there
+datasheet:
+	python3 char/datasheet.py $$(git rev-parse --short HEAD) doc/datasheet.rst
+
 test:
 	$(call timed,layouts,$(MAKE) --no-print-directory -j$(JOBS) layout)
 	$(call timed,extraction,$(MAKE) --no-print-directory extract)
@@ -79,6 +83,7 @@ test:
 	$(call timed,block,$(MAKE) --no-print-directory block)
 	$(call timed,own tests,$(MAKE) --no-print-directory tests)
 	$(call timed,signoff,signoff run signoff/ts33.toml)
+	$(call timed,tests on signoff's figures,tclsh tests/all.tcl $(patsubst tests/%,%,$(wildcard tests/signed/*.test)))
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -7,7 +7,7 @@ set row_height 7.56
 
 # rows, core width and margins (um)
 set rows 7
-set core_width 48.0
+set core_width 57.6
 # margins keep the core on the site grid: 14 sites across, one row high
 set margin_x 6.72
 set margin_y 7.56

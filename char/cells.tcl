@@ -5,17 +5,19 @@ namespace eval char {
     variable families {}
 }
 
-# Grid of one cell family: input slews (ns, 20% to 80%) by output loads (pF)
-proc char::family {name slews loads} {
+# Grid of one cell family: input slews (ns, 20% to 80%) by output loads (pF), and
+# the least time (ns) that an edge is given to settle before the next one
+proc char::family {name slews loads {settle 5.0}} {
     variable families
-    dict set families $name [dict create slews $slews loads $loads]
+    dict set families $name [dict create slews $slews loads $loads settle $settle]
 }
 
 # cell NAME key value ...: ports in schematic order, inputs with their supply,
-# outputs with their function (a Tcl expression over the inputs) and family
+# outputs with their function (a Tcl expression over the inputs) and family; a
+# shifter gives its data inputs and the VDDL and VDDH ranges it is built for
 proc char::cell {name args} {
     variable cells
-    set defaults {inputs {} outputs {} family "" supplies {VDDH VDDL} ground VSS logic 1}
+    set defaults {inputs {} outputs {} family "" supplies {VDDH VDDL} ground VSS logic 1 shifter {}}
     dict set cells $name [dict merge $defaults $args]
 }
 
@@ -39,6 +41,26 @@ char::cell ts33_inv_2 \
     outputs {Y {!A}} \
     liberty_function {Y "!A"} \
     family hv_gate_2
+
+# Up-shifters drive an HV gate or more; only P1 charges the single-ended shifter's
+# inner node, so an edge is given 10 ns to settle
+char::family lsup {0.05 0.2 0.6 1.5} {0.005 0.01 0.02 0.04} 10.0
+
+char::cell ts33_lsup_cc_1 \
+    ports {A X VDDH VDDL VSS} \
+    inputs {A VDDL} \
+    outputs {X {A}} \
+    liberty_function {X "A"} \
+    family lsup \
+    shifter {data A input_range {0.95 1.32} output_range {3.0 3.6}}
+
+char::cell ts33_lsup_se_1 \
+    ports {A X VDDH VDDL VSS} \
+    inputs {A VDDL} \
+    outputs {X {A}} \
+    liberty_function {X "A"} \
+    family lsup \
+    shifter {data A input_range {0.95 1.32} output_range {3.0 3.6}}
 
 char::cell ts33_tap \
     ports {VDDH VDDL VSS} \

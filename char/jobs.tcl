@@ -6,12 +6,11 @@ proc char::edge_source {pin volts} {
     return "v_$pin $pin 0 pwl(0 $volts {ts} $volts {ts+quick} 0 {t1} 0 {t1+ramp} $volts {t2} $volts {t2+ramp} 0)"
 }
 
-proc char::edge_times {slew load} {
-    variable settle_ns
+proc char::edge_times {slew load settle} {
     set ramp [ramp $slew]
     set quick 0.05
     set ts 0.2
-    set window [expr {$settle_ns + 2.0 * $ramp + 100.0 * $load}]
+    set window [expr {$settle + 2.0 * $ramp + 100.0 * $load}]
     set t1 [expr {$ts + $quick + $window}]
     set t2 [expr {$t1 + $ramp + $window}]
     set stop [expr {$t2 + $ramp + $window}]
@@ -60,7 +59,7 @@ proc char::arc_job {folder cell corner input side netlist} {
     foreach slew [dict get $grid slews] {
         set j 0
         foreach load [dict get $grid loads] {
-            set times [edge_times $slew $load]
+            set times [edge_times $slew $load [dict get $grid settle]]
             dict with times {}
             lappend lines "alterparam ramp=${ramp}n" "alterparam ts=${ts}n" "alterparam t1=${t1}n" \
                 "alterparam t2=${t2}n" "alterparam cload=${load}p" reset "tran 5p ${stop}n"
@@ -116,7 +115,7 @@ proc char::arc_figures {cell corner input switching results} {
     foreach slew [dict get $grid slews] {
         set j 0
         foreach load [dict get $grid loads] {
-            set times [edge_times $slew $load]
+            set times [edge_times $slew $load [dict get $grid settle]]
             set point ${i}_$j
             foreach {edge index start end} [list rise 1 [dict get $times t1] [dict get $times t2] \
                                                  fall 2 [dict get $times t2] [dict get $times stop]] {
@@ -166,7 +165,7 @@ proc char::capacitance_job {folder cell corner input netlist} {
         }
     }
     set vin [supply_volts $corner [dict get [dict get $info inputs] $input]]
-    set times [edge_times 0.05 0.001]
+    set times [edge_times 0.05 0.001 [dict get [grid $cell] settle]]
     dict with times {}
 
     set lines [list "* $cell input capacitance of $input, corner [dict get $corner name]"]

@@ -177,6 +177,14 @@ proc char::cell_lines {cell figures} {
         return $lines
     }
 
+    set shifter [dict get $info shifter]
+    if {[dict size $shifter] > 0} {
+        lappend lines "    is_level_shifter : true;" \
+            "    level_shifter_type : LH;" \
+            "    input_voltage_range ([join [dict get $shifter input_range] {, }]);" \
+            "    output_voltage_range ([join [dict get $shifter output_range] {, }]);"
+    }
+
     set states [dict get $figures leakage]
     lappend lines "    cell_leakage_power : [format %.6g [worst_state $states "$cell leakage"]];"
     foreach {vector power} $states {
@@ -201,8 +209,11 @@ proc char::cell_lines {cell figures} {
             "      related_ground_pin : $ground;" \
             "      capacitance : [format %.6g [greatest [list $rise $fall] "$cell $pin capacitance"]];" \
             "      rise_capacitance : [format %.6g $rise];" \
-            "      fall_capacitance : [format %.6g $fall];" \
-            "    \}"
+            "      fall_capacitance : [format %.6g $fall];"
+        if {[dict exists $shifter data] && $pin in [dict get $shifter data]} {
+            lappend lines "      level_shifter_data_pin : true;"
+        }
+        lappend lines "    \}"
     }
 
     foreach {output function} [dict get $info liberty_function] {

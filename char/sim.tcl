@@ -3,8 +3,6 @@
 namespace eval char {
     # share of the swing within which an output must have settled
     variable level_tolerance 0.1
-    # the least time an edge is given to settle (ns)
-    variable settle_ns 5.0
 }
 
 # Body, ports and nodes of the flat netlist that signoff extract writes

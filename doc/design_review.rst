@@ -33,7 +33,8 @@ First review
        The kit's deck flags TGO.f (0.86).
      - high
      - LV windows keep 0.86 um from the top and bottom edges and 0.43 um from the sides.
-     - signoff drc and abutment on every cell with an LV stage, first ts33_lsup_cc_1 in step 3. The
+     - signoff drc and abutment on every cell with an LV stage. ts33_lsup_cc_1 passes both, with its
+       LV window 0.86 um from its own flipped copy across the shared rail in the abutment array. The
        rule is in ``doc/row_template.rst``.
    * - 3
      - LV islands 0.31 um from the VSS edge sit 0.62 um apart across the shared rail in rows that metal
@@ -42,9 +43,9 @@ First review
      - high
      - Islands start at y = 0.90. P+ Activ in the PWell band keeps 0.31 um from the side and bottom
        edges, like N+.
-     - signoff abutment on ts33_tap with ts33_inv_1, all ten side-by-side junctions of the two cells
-       in rows that alternate R0 and MX (step 1, passing). Every LV cell joins that check when it is
-       drawn.
+     - signoff abutment on every pair of row cells in every flip, in rows that alternate R0 and MX,
+       ts33_tap with ts33_inv_1 among them. ts33_lsup_cc_1 meets itself across both rails there, with
+       its islands 1.80 um apart across the VSS rail.
    * - 4
      - CI time does not close. A 5 by 5 grid for one arc of an extracted cross-coupled shifter took 47
        to 55 s, and about 20 arcs at three corners with the benches' sweeps and the fault runs take CI
@@ -68,7 +69,8 @@ First review
      - high
      - Every shifter is sized to convert with VDDL at 0.95 V over -40 to 125 C and VDDH of 3.0 to
        3.6 V, at ss and sf.
-     - bench conversion, over temp and vdd at every corner (step 3).
+     - bench conversion at VDDL 0.95 V, over temp of -40 and 125 C and VDDH of 3.0 and 3.6 V at both
+       corners, passing for both shifters. The sizing decks in ``benches/sizing`` cover ss and sf.
    * - 7
      - The three-state arcs of ts33_bidir_1 cannot be measured by a 50% crossing. A disabled PAD held
        by its load never crosses 50%, and an enable arc started from a floating PAD has no crossing or
@@ -82,8 +84,8 @@ First review
        NAND gated by IN_IDLE gives DIN = 1 while gated.
      - medium
      - The output inverter is driven from OUTB. The receiver is DIN = PAD & !IN_IDLE.
-     - signoff logic on ts33_lsup_se_1 (step 3), bench rx_idle (step 7). See also case 2 of the second
-       review, which reopens the shifter's structure.
+     - signoff logic on ts33_lsup_se_1, passing; bench rx_idle (step 7). Case 2 of the second review
+       changed the shifter's structure again.
    * - 9
      - An HV PMOS powered from VDDL sits in the VDDH NWell with 2 V of reverse body bias and passes
        about 2000 times less current, so DIN would take about 1.5 us to rise.
@@ -105,7 +107,8 @@ First review
      - medium
      - Isolation cells use the cross-coupled core. The single-ended core's static current is limited to
        10 uA at every corner, and the stripe pitch follows the rail's electromigration limit.
-     - bench static_current (step 3), bench iso_hold (step 4).
+     - bench static_current, with ts33_lsup_se_1 at most 10 uA at both corners (passing); bench
+       iso_hold (step 4).
 
 Second review
 -------------
@@ -113,8 +116,8 @@ Second review
 A second reading of the plan raised two cases on parts that are not drawn yet. Each was run as the
 shortest schematic deck that shows it, with the kit's models at one process corner, and both held. The
 decks are in ``benches/review``. Every figure below comes from ``benches/review/run.sh`` at commit
-d6b3ae5. The fixes are written into the parts' rows in ``signoff/pending`` and will be built and checked
-with those parts.
+d6b3ae5. Case 2 is fixed in ts33_lsup_se_1. The fix for case 1 is written into the bidirectional
+buffer's row in ``signoff/pending`` and will be built and checked with that cell.
 
 .. list-table::
    :header-rows: 1
@@ -145,5 +148,5 @@ with those parts.
      - medium
      - X is taken from OUT through a two-stage HV buffer, and OUT's PMOS load is gated from OUTB. In
        ``se_fix.sp`` X = A with full levels, and with N2's gate cut X stays at 3.30 V.
-     - ts33_lsup_se_1 and se_gate_cut in step 3, where the fault must fail logic as well as lvs.
-       Pending as review2:2.
+     - fixed in ts33_lsup_se_1. The faults se_gate_cut and se_gate_cut_logic plant the same cut, and
+       signoff's lvs and logic each catch it.

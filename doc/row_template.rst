@@ -97,19 +97,25 @@ an LV island carries its own VDDL tie inside the island.
 Cells drawn so far
 ------------------
 
-============  =====  ==========  ==========================================================
-cell          sites  area        contents
-============  =====  ==========  ==========================================================
-ts33_inv_1    4      14.515 um2  HV NMOS 1.0/0.45 um, HV PMOS 2.0/0.40 um, A at x = 0.48,
-                                 Y at x = 1.44
-ts33_inv_2    6      21.773 um2  HV NMOS 2 x 1.0/0.45 um, HV PMOS 2 x 2.0/0.40 um, shared
-                                 drain on Y at x = 1.44, A at x = 0.48
-ts33_tap      4      14.515 um2  substrate tie 1.30 by 0.40 um, NWell tie 0.68 by 1.50 um
-ts33_fill_1   1      3.629 um2   rails, VDDL rail, NWell band and ThickGateOx only
-ts33_fill_2   2      7.258 um2   the same
-ts33_fill_4   4      14.515 um2  the same
-ts33_fill_8   8      29.030 um2  the same
-============  =====  ==========  ==========================================================
+==============  =====  ==========  ==========================================================
+cell            sites  area        contents
+==============  =====  ==========  ==========================================================
+ts33_inv_1      4      14.515 um2  HV NMOS 1.0/0.45 um, HV PMOS 2.0/0.40 um, A at x = 0.48,
+                                   Y at x = 1.44
+ts33_inv_2      6      21.773 um2  HV NMOS 2 x 1.0/0.45 um, HV PMOS 2 x 2.0/0.40 um, shared
+                                   drain on Y at x = 1.44, A at x = 0.48
+ts33_lsup_cc_1  16     58.061 um2  cross-coupled up-shifter; LV island x = 0.39 to 2.265,
+                                   LV window x = 0.43 to 2.30 by y = 0.86 to 3.50;
+                                   A at x = 2.40, X at x = 7.20
+ts33_lsup_se_1  19     68.947 um2  single-ended up-shifter; P1's 6.5 um gate runs across
+                                   the NWell band and sets the width; A at x = 0.96,
+                                   X at x = 8.64
+ts33_tap        4      14.515 um2  substrate tie 1.30 by 0.40 um, NWell tie 0.68 by 1.50 um
+ts33_fill_1     1      3.629 um2   rails, VDDL rail, NWell band and ThickGateOx only
+ts33_fill_2     2      7.258 um2   the same
+ts33_fill_4     4      14.515 um2  the same
+ts33_fill_8     8      29.030 um2  the same
+==============  =====  ==========  ==========================================================
 
 The inverters and the tap need four sites at least. An HV device with one gate is 1.08 (PMOS) to
 1.13 um (NMOS) of Activ across, and with 0.31 um to each side that is more than three sites. The NWell

@@ -11,6 +11,14 @@ namespace eval ts33 {
     variable width 0
     variable part 0
     variable pins {}
+    variable windows {}
+    variable islands {}
+    variable island_bottom 0.90
+    variable island_top 2.40
+    variable island_side 0.31
+    variable window_least 0.86
+    variable window_edge 0.86
+    variable window_side 0.43
 }
 
 # microns to Magic internal units (5 nm)
@@ -43,11 +51,15 @@ proc ts33::frame {name sites} {
     variable vddl_y
     variable part
     variable pins
+    variable windows
+    variable islands
 
     set cell $name
     set width [expr {$sites * $site_width}]
     set part 0
     set pins {}
+    set windows {}
+    set islands {}
     units internal
     drc off
     cellname create ${name}_draft
@@ -77,6 +89,66 @@ proc ts33::device {kind x y args} {
     getcell $piece child 0 0
 }
 
+# An opening in ThickGateOx for LV devices, kept to the template's distances
+proc ts33::lv_window {x1 y1 x2 y2} {
+    variable windows
+    variable width
+    variable height
+    variable window_least
+    variable window_edge
+    variable window_side
+    if {$x2 - $x1 < $window_least - 1e-6 || $y2 - $y1 < $window_least - 1e-6} {
+        error "LV window $x1 $y1 $x2 $y2 is smaller than $window_least um"
+    }
+    if {$y1 < $window_edge - 1e-6 || $y2 > $height - $window_edge + 1e-6} {
+        error "LV window $x1 $y1 $x2 $y2 is nearer than $window_edge um to the top or bottom edge"
+    }
+    if {$x1 < $window_side - 1e-6 || $x2 > $width - $window_side + 1e-6} {
+        error "LV window $x1 $y1 $x2 $y2 is nearer than $window_side um to a side"
+    }
+    lappend windows [list $x1 $y1 $x2 $y2]
+}
+
+# An NWell on VDDL for LV PMOS, inside the template's island band
+proc ts33::lv_island {x1 x2} {
+    variable islands
+    variable width
+    variable island_side
+    if {$x1 < $island_side - 1e-6 || $x2 > $width - $island_side + 1e-6} {
+        error "LV island from $x1 to $x2 is nearer than $island_side um to a side"
+    }
+    lappend islands [list $x1 $x2]
+}
+
+# Mask hint rectangles: the cell box less every LV window, cut into bands
+proc ts33::thick_oxide_hints {} {
+    variable width
+    variable height
+    variable windows
+    set hints {}
+    set edges [list 0.0 $height]
+    foreach window $windows {
+        lappend edges [lindex $window 1] [lindex $window 3]
+    }
+    set edges [lsort -real -unique $edges]
+    foreach bottom [lrange $edges 0 end-1] top [lrange $edges 1 end] {
+        set left 0.0
+        foreach window [lsort -real -index 0 $windows] {
+            lassign $window x1 y1 x2 y2
+            if {$y1 <= $bottom && $y2 >= $top} {
+                if {$x1 > $left} {
+                    lappend hints [u $left] [u $bottom] [u $x1] [u $top]
+                }
+                set left $x2
+            }
+        }
+        if {$left < $width} {
+            lappend hints [u $left] [u $bottom] [u $width] [u $top]
+        }
+    }
+    return $hints
+}
+
 # Rails, NWell band, VDDL rail and the thick-oxide marker over the whole cell
 proc ts33::finish_frame {} {
     variable width
@@ -96,6 +168,13 @@ proc ts33::finish_frame {} {
     clear nwell -20 $height [expr {$width + 20}] [expr {$height + 20}]
     clear nwell -20 -20 [expr {$width + 20}] $nwell_bottom
     rect nwell 0 $nwell_bottom $width $height
+
+    variable islands
+    variable island_bottom
+    variable island_top
+    foreach island $islands {
+        rect nwell [lindex $island 0] $island_bottom [lindex $island 1] $island_top
+    }
 }
 
 # Pins are labelled after flattening, so that their port settings survive
@@ -140,9 +219,8 @@ proc ts33::seal {{class CORE}} {
     flatten $cell
     load $cell
     finish_frame
-    set bounds "0 0 [u $width] [u $height]"
-    property FIXED_BBOX $bounds
-    property MASKHINTS_THKOX $bounds
+    property FIXED_BBOX "0 0 [u $width] [u $height]"
+    property MASKHINTS_THKOX [thick_oxide_hints]
     property LEFclass $class
     property LEFsite ts33_site
     property LEFsymmetry "X Y"

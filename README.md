@@ -17,6 +17,8 @@ committed LEF, Liberty and Verilog are compared with the rebuilt ones on every r
 |---|---|---|
 | ts33_inv_1 | Y = !A on VDDH | drawn and characterised at the typical and slow corners |
 | ts33_inv_2 | Y = !A on VDDH, twice the drive | drawn and characterised at the typical and slow corners |
+| ts33_lsup_cc_1 | cross-coupled up-shifter, X = A, from VDDL to VDDH | drawn and characterised at the typical and slow corners |
+| ts33_lsup_se_1 | single-ended up-shifter, X = A, from VDDL to VDDH | drawn and characterised at the typical and slow corners |
 | ts33_tap | substrate and NWell ties, row end cap | drawn, with a stated bench in place of logic |
 | ts33_fill_1, _2, _4, _8 | filler | drawn, with a stated bench in place of logic |
 
@@ -36,12 +38,15 @@ list, which `make test` prints at the end.
 | `make` | builds every cell's GDS, LEF, extracted netlist, Liberty and Verilog, and the block, under `build/` |
 | `make test` | builds, runs the own tests and `signoff run signoff/ts33.toml`, and prints `signoff/pending` |
 | `make views-update` | copies the rebuilt LEF, Liberty and Verilog over the committed ones |
+| `make datasheet` | writes `doc/datasheet.rst` from the Liberty files and signoff's bench figures, after `make test` |
 
 `.ci/run` installs what the build needs, runs with an empty HOME and calls `make test`.
 
 ## Documents
 
 - `doc/row_template.rst`: the row template's numbers and the rule behind each.
+- `doc/circuits.rst`: the shifters as ported from the reference documents, and their sizes.
+- `doc/datasheet.rst`: area, delay, energy, leakage and bench figures of every cell, generated.
 - `doc/characterisation.rst`: how the Liberty files are made and tested.
 - `doc/block.rst`: the block placed and routed on ts33 rows.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the run that covers each.
