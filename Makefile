@@ -1,7 +1,7 @@
 # ts33: layouts, views, characterisation and sign-off
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := ts33_inv_1 ts33_inv_2 ts33_lsup_se_1 ts33_lsup_cc_1 ts33_tap ts33_fill_1 ts33_fill_2 ts33_fill_4 ts33_fill_8
-LOGIC := ts33_inv_1 ts33_inv_2 ts33_lsup_se_1 ts33_lsup_cc_1
+CELLS := ts33_inv_1 ts33_inv_2 ts33_lsup_se_1 ts33_lsup_cc_1 ts33_isolo_1 ts33_tap ts33_fill_1 ts33_fill_2 ts33_fill_4 ts33_fill_8
+LOGIC := ts33_inv_1 ts33_inv_2 ts33_lsup_se_1 ts33_lsup_cc_1 ts33_isolo_1
 CORNERS := typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C
 TYPICAL := build/lib/ts33_typ_1p2V_3p3V_25C.lib
 JOBS ?= $(shell nproc)

@@ -46,21 +46,24 @@ char::cell ts33_inv_2 \
 # inner node, so an edge is given 10 ns to settle
 char::family lsup {0.05 0.2 0.6 1.5} {0.005 0.01 0.02 0.04} 10.0
 
-char::cell ts33_lsup_cc_1 \
-    ports {A X VDDH VDDL VSS} \
-    inputs {A VDDL} \
-    outputs {X {A}} \
-    liberty_function {X "A"} \
-    family lsup \
-    shifter {data A input_range {0.95 1.32} output_range {3.0 3.6}}
+foreach shifter {ts33_lsup_cc_1 ts33_lsup_se_1} {
+    char::cell $shifter \
+        ports {A X VDDH VDDL VSS} \
+        inputs {A VDDL} \
+        outputs {X {A}} \
+        liberty_function {X "A"} \
+        family lsup \
+        shifter {data A input_range {0.95 1.32} output_range {3.0 3.6}}
+}
 
-char::cell ts33_lsup_se_1 \
-    ports {A X VDDH VDDL VSS} \
-    inputs {A VDDL} \
-    outputs {X {A}} \
-    liberty_function {X "A"} \
+# ISO comes from the VDDH domain, because it must hold while VDDL is off
+char::cell ts33_isolo_1 \
+    ports {A ISO X VDDH VDDL VSS} \
+    inputs {A VDDL ISO VDDH} \
+    outputs {X {A && !ISO}} \
+    liberty_function {X "A&!ISO"} \
     family lsup \
-    shifter {data A input_range {0.95 1.32} output_range {3.0 3.6}}
+    shifter {data A enable ISO input_range {0.95 1.32} output_range {3.0 3.6}}
 
 char::cell ts33_tap \
     ports {VDDH VDDL VSS} \

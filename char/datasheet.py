@@ -56,6 +56,14 @@ def leakage(cell):
     return states
 
 
+def extreme_states(states):
+    """(worst state, best state) by total leakage; the worst is the greatest."""
+    if not states:
+        raise SystemExit("datasheet: a cell has no leakage state")
+    ranked = sorted(states.items(), key=lambda item: item[1])
+    return ranked[-1][0], ranked[0][0]
+
+
 def bench_values():
     if not os.path.exists(VALUES):
         raise SystemExit(f"datasheet: no {VALUES}; run make test first")
@@ -98,7 +106,8 @@ def main(commit, out):
     lines += table(["cell", "corner", "arc", "slew, load", "rise (ps)", "fall (ps)", "energy (fJ)"], rows)
 
     lines += ["Leakage per input state", "-----------------------", "",
-              "Leakage power summed over VDDH and VDDL, from a DC operating point in each state.", ""]
+              "Leakage power summed over VDDH and VDDL, from a DC operating point in each state. A",
+              "shifter's state with static current shows that current too.", ""]
     rows = []
     for corner in CORNERS:
         library = cells(libraries[corner])
@@ -106,6 +115,15 @@ def main(commit, out):
             for when, watts in sorted(leakage(library[name]).items()):
                 rows.append((name, corner, when, f"{watts:.4g}"))
     lines += table(["cell", "corner", "state", "leakage (pW)"], rows)
+
+    rows = []
+    for corner in CORNERS:
+        library = cells(libraries[corner])
+        for name in logic:
+            states = leakage(library[name])
+            worst, best = extreme_states(states)
+            rows.append((name, corner, f"{worst} ({states[worst]:.4g} pW)", f"{best} ({states[best]:.4g} pW)"))
+    lines += table(["cell", "corner", "worst state", "best state"], rows)
 
     lines += ["Bench figures", "-------------", "",
               "Each row of signoff's specification at each corner, on the extracted netlists.", ""]

@@ -233,8 +233,10 @@ proc char::leakage_job {folder cell corner vector netlist} {
     write_deck $folder setting.sp $lines
     set setting [parse_results [run_ngspice $folder setting.sp] $expected]
 
+    # the operating point needs a tighter tolerance than the transients: at 1e-4 an
+    # always-on load left its node 0.3 mV above VDDH and the leakage 8% low
     set lines [list "* $cell state {$vector}, operating point, corner $name"]
-    lappend lines {*}[model_lines $corner] {*}[supply_lines $corner]
+    lappend lines {*}[model_lines $corner] ".option reltol=1e-6" {*}[supply_lines $corner]
     foreach {pin level} $vector {
         set volts [supply_volts $corner [dict get [dict get $info inputs] $pin]]
         lappend lines "v_$pin $pin 0 [expr {$level ? $volts : 0}]"

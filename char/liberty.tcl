@@ -213,6 +213,9 @@ proc char::cell_lines {cell figures} {
         if {[dict exists $shifter data] && $pin in [dict get $shifter data]} {
             lappend lines "      level_shifter_data_pin : true;"
         }
+        if {[dict exists $shifter enable] && $pin in [dict get $shifter enable]} {
+            lappend lines "      level_shifter_enable_pin : true;"
+        }
         lappend lines "    \}"
     }
 

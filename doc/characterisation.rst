@@ -48,8 +48,8 @@ internal energy        charge from each supply over the edge's window times its 
                        standing current (a 1 ns mean before the edge) over the window, less CV^2 of
                        the load on a rising output
 leakage per state      a 10 ns transient sets the state, every node's end value becomes a
-                       ``.nodeset``, and ``.op`` gives each supply's current; the output must lie
-                       within 10% of its rail
+                       ``.nodeset``, and ``.op`` at ``reltol`` 1e-6 gives each supply's current;
+                       the output must lie within 10% of its rail
 cell_leakage_power     the worst state's total over all supplies
 =====================  ===========================================================================
 
@@ -62,6 +62,11 @@ of error into one energy entry at the slow corner.
 The loads of ``hv_gate_2`` start at 4 fF because below about 3 fF, with a 1.5 ns input edge,
 ts33_inv_2's falling Y crosses 50% before A does, and the characteriser refuses a negative delay. The
 smallest load a real net gives is one inverter input, 5.7 fF.
+
+The operating point runs at a tighter tolerance than the transients because the bench leakage_op,
+which sets every state up from its Liberty ``when`` alone, found ts33_lsup_se_1's A-low state 8.8% low
+at the typical corner: at ``reltol`` 1e-4 the ``.op`` stopped with OUTB 0.3 mV above VDDH, inside the
+tolerance, and read 2.09 pW where the converged point gives 2.28 pW.
 
 A job fails, and with it ``make``, when the extracted netlist is missing or has a line the reader does
 not know, when ngspice exits with an error or prints an error or a failed measurement, when an expected
@@ -90,6 +95,11 @@ figures.test             both Liberty files read back with liberty-parser, area 
                          leakage against a plain ``.op`` of our own within 5%, and one grid
                          point of the arc job against a deck of our own within 1%
 input_capacitance.test   ts33_inv_1's input capacitance against a hand calculation within 20%
+leakage_op.test          the bench leakage_op on the typical Liberty, a state scaled by 1.055
+                         (fails) and 1.045 (passes), two states exchanged in either order
+                         (fails), a stacked pair of off devices against the characteriser,
+                         and missing or garbled inputs
+datasheet.test           the datasheet's worst and best leakage states, given in both orders
 =======================  ===================================================================
 
 The hand calculation takes each device's gate area and overlap from the kit's PSP parameters

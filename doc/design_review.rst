@@ -61,8 +61,11 @@ First review
      - high
      - Leakage per state comes from ``.op`` with ``.nodeset`` taken from a short transient that sets
        the state. The separate check sets each state from the Liberty ``when`` alone.
-     - own test "leakage vs DC operating point" with a stacked pair (step 1), bench leakage_op
-       (step 4), signoff arcs.
+     - bench leakage_op on every cell and state at both corners, within 5%; its test
+       ``tests/leakage_op.test`` with a stacked pair of off devices, which agrees within 0.001%; signoff
+       arcs. leakage_op found the single-ended shifter's A-low state 8.8% low at the first run, from
+       an ``.op`` that stopped inside its tolerance, and the characteriser's operating point now runs
+       at ``reltol`` 1e-6.
    * - 6
      - A cross-coupled core sized at ss and 125 C converts there but not at ss, -40 C, VDDL 1.08 V and
        VDDH 3.6 V, where the output stays at 2.3 V.
@@ -107,8 +110,8 @@ First review
      - medium
      - Isolation cells use the cross-coupled core. The single-ended core's static current is limited to
        10 uA at every corner, and the stripe pitch follows the rail's electromigration limit.
-     - bench static_current, with ts33_lsup_se_1 at most 10 uA at both corners (passing); bench
-       iso_hold (step 4).
+     - bench static_current, with ts33_lsup_se_1 at most 10 uA at both corners; bench iso_hold on
+       ts33_isolo_1, which is built on the cross-coupled core.
 
 Second review
 -------------

@@ -110,6 +110,9 @@ ts33_lsup_cc_1  16     58.061 um2  cross-coupled up-shifter; LV island x = 0.39 
 ts33_lsup_se_1  19     68.947 um2  single-ended up-shifter; P1's 6.5 um gate runs across
                                    the NWell band and sets the width; A at x = 0.96,
                                    X at x = 8.64
+ts33_isolo_1    26     94.349 um2  isolating up-shifter on the cross-coupled core, with the
+                                   LV island and window of ts33_lsup_cc_1; A at x = 2.40,
+                                   ISO at x = 8.64, X at x = 12.00
 ts33_tap        4      14.515 um2  substrate tie 1.30 by 0.40 um, NWell tie 0.68 by 1.50 um
 ts33_fill_1     1      3.629 um2   rails, VDDL rail, NWell band and ThickGateOx only
 ts33_fill_2     2      7.258 um2   the same

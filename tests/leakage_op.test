@@ -1,0 +1,211 @@
+# Liberty leakage against benches/leakage_op.py's plain operating points
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char char.tcl]
+set bench [file join $root benches leakage_op.py]
+set typical [file join $char::build lib ts33_typ_1p2V_3p3V_25C.lib]
+set scratch [file join $root build test leakage_op]
+file delete -force $scratch
+file mkdir $scratch
+
+# typical header and every extracted cell in one netlist
+
+set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set header [file join $scratch header.spice]
+char::write_file $header [join [list "* typical corner for leakage_op" \
+    ".lib [file join $models cornerMOShv.lib] mos_tt" \
+    ".lib [file join $models cornerMOSlv.lib] mos_tt" \
+    ".temp 25" ".param vdd=3.3 vddl=1.2"] \n]\n
+
+set netlist [file join $scratch cells.spice]
+char::write_file $netlist [join [lmap path [lsort [glob [file join $char::build extracted *.spice]]] {
+    char::read_file $path "extracted netlist"
+}] \n]
+
+# Run the bench; returns its exit status and what it printed
+proc run_bench {name liberty {cells ""}} {
+    if {$cells eq ""} {
+        set cells $::netlist
+    }
+    set status [catch {exec python3 $::bench --liberty $liberty --netlist $cells --header $::header \
+        --vdd 3.3 --vddl 1.2 --folder [file join $::scratch $name] 2>@1} output]
+    return [list $status $output]
+}
+
+proc figures {output} {
+    set figures {}
+    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc figure {result name} {
+    lassign $result status output
+    if {$status != 0} {
+        error "leakage_op failed: $output"
+    }
+    return [dict get [figures $output] $name]
+}
+
+# The cell's leakage_power groups as {when supply value} triples
+proc leakage_of {text cell} {
+    set groups {}
+    foreach {whole when supply value} [regexp -all -inline \
+            {leakage_power \(\) \{\s*when : "([^"]*)";\s*related_pg_pin : (\w+);\s*value : (\S+);\s*\}} \
+            [cell_text $text $cell]] {
+        lappend groups [list $when $supply $value]
+    }
+    return $groups
+}
+
+proc cell_text {text cell} {
+    if {![regexp "\n  cell \\($cell\\) \\{.*?\n  \\}\n" $text found]} {
+        error "no cell $cell in the Liberty"
+    }
+    return $found
+}
+
+# The Liberty text with the cell's leakage_power groups replaced by the given ones, in their order
+proc with_leakage {text cell groups} {
+    set old [cell_text $text $cell]
+    set lines {}
+    foreach group $groups {
+        lassign $group when supply value
+        lappend lines "    leakage_power () \{" "      when : \"$when\";" \
+            "      related_pg_pin : $supply;" "      value : $value;" "    \}"
+    }
+    set pattern {(    leakage_power \(\) \{[^\}]*\}\n)+}
+    if {![regsub $pattern $old "[join $lines \n]\n" new]} {
+        error "no leakage_power group in $cell"
+    }
+    set start [string first $old $text]
+    return [string replace $text $start [expr {$start + [string length $old] - 1}] $new]
+}
+
+proc write_liberty {name text} {
+    set path [file join $::scratch $name.lib]
+    char::write_file $path $text
+    return $path
+}
+
+proc scaled {groups when supply factor} {
+    lmap group $groups {
+        lassign $group group_when group_supply value
+        if {$group_when eq $when && $group_supply eq $supply} {
+            set value [format %.6g [expr {$value * $factor}]]
+        }
+        list $group_when $group_supply $value
+    }
+}
+
+set liberty_text [char::read_file $typical Liberty]
+
+# the project's own Liberty
+
+test typical-liberty {every state of every logic cell agrees with a plain .op within 5%} -body {
+    lassign [run_bench typical $typical] status output
+    if {$status != 0} {
+        error "leakage_op failed: $output"
+    }
+    set misses {}
+    dict for {name value} [figures $output] {
+        if {$value > 5} {
+            lappend misses "$name $value"
+        }
+    }
+    set misses
+} -result {}
+
+# limits on either side of 5%
+
+test scaled-past-limit {one state scaled by 1.055 fails} -body {
+    set groups [scaled [leakage_of $liberty_text ts33_inv_1] A VDDH 1.055]
+    set path [write_liberty scaled_1055 [with_leakage $liberty_text ts33_inv_1 $groups]]
+    expr {[figure [run_bench scaled_1055 $path] ts33_inv_1_error_pct] > 5}
+} -result 1
+
+test scaled-within-limit {one state scaled by 1.045 passes} -body {
+    set groups [scaled [leakage_of $liberty_text ts33_inv_1] A VDDH 1.045]
+    set path [write_liberty scaled_1045 [with_leakage $liberty_text ts33_inv_1 $groups]]
+    expr {[figure [run_bench scaled_1045 $path] ts33_inv_1_error_pct] <= 5}
+} -result 1
+
+# Values exchanged between the inverter's two states; the groups are
+# written in the file's order and reversed, so the bench must go by when
+foreach {order reverse} {file_order 0 reversed 1} {
+    test exchanged-$order "two states' values exchanged fail, groups in $order" -body {
+        set values {}
+        foreach group [leakage_of $liberty_text ts33_inv_1] {
+            lassign $group when supply value
+            dict set values $when,$supply $value
+        }
+        set groups [lmap group [leakage_of $liberty_text ts33_inv_1] {
+            lassign $group when supply value
+            list $when $supply [dict get $values [expr {$when eq "A" ? "!A" : "A"}],$supply]
+        }]
+        if {$reverse} {
+            set groups [lreverse $groups]
+        }
+        set path [write_liberty exchanged_$order [with_leakage $liberty_text ts33_inv_1 $groups]]
+        expr {[figure [run_bench exchanged_$order $path] ts33_inv_1_error_pct] > 5}
+    } -result 1
+}
+
+# Stacked pair: the middle node of the off stack floats, which a transient reads far too high;
+# the characteriser's .op with .nodeset and leakage_op's plain .op must agree
+
+test stacked-pair {a floating stack node gives the same leakage from both operating points} -body {
+    char::cell stacked_pair ports {A Y VDDH VDDL VSS} inputs {A VDDH} outputs {Y {!A}} \
+        liberty_function {Y "!A"} family hv_gate
+    set corner [char::corner $char::limits typ_1p2V_3p3V_25C]
+    set stack [file join $root tests cases stacked_pair.spice]
+
+    set lines [list "library (stacked_pair) \{" "  leakage_power_unit : \"1pW\";" \
+        "  cell (stacked_pair) \{"]
+    foreach {supply type} {VDDH primary_power VDDL primary_power VSS primary_ground} {
+        lappend lines "    pg_pin ($supply) \{" "      pg_type : $type;" "      voltage_name : $supply;" "    \}"
+    }
+    foreach vector [char::vectors stacked_pair] {
+        set power [char::leakage_job [file join $scratch stacked_char [char::code $vector]] \
+            stacked_pair $corner $vector [char::read_netlist $stack stacked_pair]]
+        foreach {supply value} $power {
+            lappend lines "    leakage_power () \{" "      when : \"[char::when_string $vector]\";" \
+                "      related_pg_pin : $supply;" "      value : [format %.6g $value];" "    \}"
+        }
+    }
+    lappend lines "    pin (A) \{" "      direction : input;" "      related_power_pin : VDDH;" "    \}" \
+        "    pin (Y) \{" "      direction : output;" "      function : \"!A\";" "    \}" "  \}" "\}"
+    set path [write_liberty stacked_pair [join $lines \n]\n]
+    expr {[figure [run_bench stacked_pair $path $stack] worst_error_pct] <= 5}
+} -result 1
+
+# inputs that must fail with a message
+
+test missing-liberty {a missing Liberty fails} -body {
+    run_bench missing_liberty [file join $scratch none.lib]
+} -match glob -result {1 {leakage_op: cannot read the Liberty *none.lib*}}
+
+test garbled-liberty {a file that is not Liberty fails} -body {
+    run_bench garbled_liberty [file join $root tests cases limits_good.toml]
+} -match glob -result {1 {leakage_op: *cannot be read as Liberty*}}
+
+test missing-netlist {a missing netlist fails} -body {
+    run_bench missing_netlist $typical [file join $scratch none.spice]
+} -match glob -result {1 {leakage_op: cannot read the netlist *none.spice*}}
+
+test no-subckt {a Liberty cell with no subckt in the netlist fails} -body {
+    run_bench no_subckt $typical [file join $root tests cases stacked_pair.spice]
+} -match glob -result {1 {leakage_op: the netlist * has no subckt for ts33_inv_1, *}}
+
+test when-with-or {a when with | in it fails} -body {
+    set groups [lmap group [leakage_of $liberty_text ts33_inv_2] {
+        lset group 0 [string map {!A A|!A} [lindex $group 0]]
+    }]
+    set path [write_liberty when_or [with_leakage $liberty_text ts33_inv_2 $groups]]
+    run_bench when_or $path
+} -match glob -result {1 {leakage_op: ts33_inv_2: cannot read the when 'A|!A'*}}
+
+cleanupTests

@@ -19,6 +19,7 @@ committed LEF, Liberty and Verilog are compared with the rebuilt ones on every r
 | ts33_inv_2 | Y = !A on VDDH, twice the drive | drawn and characterised at the typical and slow corners |
 | ts33_lsup_cc_1 | cross-coupled up-shifter, X = A, from VDDL to VDDH | drawn and characterised at the typical and slow corners |
 | ts33_lsup_se_1 | single-ended up-shifter, X = A, from VDDL to VDDH | drawn and characterised at the typical and slow corners |
+| ts33_isolo_1 | isolating up-shifter, X = A & !ISO, ISO on VDDH | drawn and characterised at the typical and slow corners |
 | ts33_tap | substrate and NWell ties, row end cap | drawn, with a stated bench in place of logic |
 | ts33_fill_1, _2, _4, _8 | filler | drawn, with a stated bench in place of logic |
 
