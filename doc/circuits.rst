@@ -16,7 +16,7 @@ reaches 90% of VDDH within 20 ns of A rising and falls below 10% within 20 ns of
 sees only VDDL, is weakest against the PMOS it must overpower.
 
 The sizing decks are in ``benches/sizing`` and run with ``benches/sizing/run.sh``. The figures in this
-document come from that command at commit ba6d5ee. The same figures after extraction come from signoff's
+document come from that command at commit ba6d5ee, and those of ts33_isolo_1 at commit d5ae9a5. The same figures after extraction come from signoff's
 benches and are in ``doc/datasheet.rst``.
 
 Single-ended shifter, ts33_lsup_se_1
@@ -97,3 +97,38 @@ X        1.0/0.45 and 2.0/0.40     the same drive as ts33_inv_1
 On the schematic the lowest converting VDDL at ss, -40 C, 3.6 V is 0.768 V, 0.18 V below the 0.95 V it
 is sized for. Near that limit it is the 20 ns window that fails: at tt, 25 C and 0.672 V the delays are
 13.8 ns rising and 17.4 ns falling.
+
+Low-clamp isolation cell, ts33_isolo_1
+--------------------------------------
+
+Our own circuit, built on the cross-coupled core of ts33_lsup_cc_1. It shifts A up as that cell does
+while ISO is low, and holds X low while ISO is high, also when VDDL is off and A floats. ISO is a
+VDDH-domain input, because it must stay valid while VDDL is off.
+
+An HV NMOS NISO, gated by ISO, pulls OUT low in parallel with NAB, which forces the latch into its
+A-low state. A second HV NMOS NISOB, gated by ISOB from an HV inverter on ISO, sits in series below NA,
+so that A cannot fight NISO while ISO is high. The clamp gate is an HV NOR2 of OUTB and ISO, so
+X = !(OUTB | ISO) = A & !ISO. While ISO is high both NOR PMOS are off and two NMOS hold X low, whatever
+the latch does. A and AB only reach gates, and no HV PMOS sits on VDDL, so there is no path from VDDH
+into the dead VDDL domain.
+
+=============  ========================  ===============================================================
+device         size (W/L um)             reason
+=============  ========================  ===============================================================
+ABN, ABP       LV 0.40/0.13, 0.70/0.13   as in ts33_lsup_cc_1
+NA, NAB        5.6/0.45 in 2 fingers     as in ts33_lsup_cc_1
+NISOB          5.6/0.45 in 2 fingers     below NA, where it costs nothing: at ss, 125 C X falls 3.35 ns
+                                         after A, as with NA alone, where between OUTB and NA it took
+                                         6.23 ns because OUTB had to charge MID through it
+NISO           0.5/0.45                  its gate sees all of VDDH against a 0.30/2.0 load
+POUTB, POUT    0.30/2.0                  as in ts33_lsup_cc_1
+ISOBN, ISOBP   0.5/0.45, 1.0/0.40        ISO to X falling takes at most 0.76 ns
+NOR            NMOS 1.0/0.45 each,       OUTB's PMOS next to X, because OUTB is the later input
+               PMOS 2.0/0.40 each
+=============  ========================  ===============================================================
+
+On the schematic it converts at VDDL 0.95 V at all 36 points of tt, ss, sf and ff by -40, 25 and 125 C
+by 3.0, 3.3 and 3.6 V, with 3.35 ns for the slowest A edge. Its lowest converting VDDL at ss, -40 C,
+3.6 V is 0.768 V. While ISO is high and VDDL ramps to 0 V, X stays below 0.4 mV and the VDDH current
+below 2.2 nA at tt, ss and ff 125 C, with A held low, held high with VDDL, or floating through 1 Gohm.
+
