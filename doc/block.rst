@@ -3,8 +3,9 @@ Block
 
 ``block/ts33_block.v`` is a small block on ts33 rows that uses every row cell of the library. It is
 structural Verilog and instantiates each logic cell by name, and the flow adds the taps and fill cells.
-Today it holds eight lanes of ts33_inv_1, ts33_inv_2 and ts33_inv_1 between the ports ``in`` and
-``out``. It grows with the library: every new row cell joins it in the step that draws it, and
+Today it holds eight lanes from the 1.2 V inputs ``in`` to the 3.3 V outputs ``out``: an up-shifter
+(ts33_lsup_cc_1 for three lanes, ts33_lsup_se_1 for three, and ts33_isolo_1, clamped by the VDDH
+input ``iso``, for two), then ts33_inv_1 and ts33_inv_2. It grows with the library: every new row cell joins it in the step that draws it, and
 signoff's routed check fails when a row cell is missing from the routed block.
 
 Flow
@@ -14,7 +15,7 @@ Flow
 ``python3 block/stream.py``. The flow reads the kit's technology LEF, ``lef/ts33_site.lef``, the built
 cell LEF in ``build/lef`` and the typical Liberty, and then:
 
-#. makes seven ts33_site rows, alternating N and FS, in a core of 48.00 by 52.92 um;
+#. makes seven ts33_site rows, alternating N and FS, in a core of 57.60 by 52.92 um;
 #. places ts33_tap as the end cap of every row and inside the rows with ``tapcell -distance 18``;
 #. builds the supplies with pdngen (below);
 #. places the pins on Metal3 and Metal4, places the cells globally and in detail, and fills every
@@ -72,18 +73,19 @@ with no tap, a garbled COMPONENTS line, a master with no LEF and a missing DEF.
 Figures
 -------
 
-From ``make test`` at commit da167e1:
+From ``make test`` in ``.ci/run`` at commit d5ae9a5, on 8 cores:
 
 ==========================  ==============================================================
 figure                      value
 ==========================  ==============================================================
-die                         61.44 by 68.04 um
-core                        48.00 by 52.92 um, seven rows
-instances                   130: 16 ts33_inv_1, 8 ts33_inv_2, 23 ts33_tap (14 end caps),
-                            83 fill (54 _8, 9 _4, 8 _2, 12 _1)
-utilisation                 16.0% logic cells, 29.1% with the taps
+die                         71.04 by 68.04 um
+core                        57.60 by 52.92 um, seven rows
+instances                   133: 8 ts33_inv_1, 8 ts33_inv_2, 3 ts33_lsup_cc_1,
+                            3 ts33_lsup_se_1, 2 ts33_isolo_1, 27 ts33_tap (14 end caps),
+                            82 fill (52 _8, 13 _4, 10 _2, 7 _1)
+utilisation                 28.2% logic cells, 41.1% with the taps
 detailed routing            0 violations
-worst tap distance          16.32 um (a filler in row 1)
-routed check                DRC clean, LVS 48 devices match
-block stage                 16 s on 8 cores (OpenROAD on one thread)
+worst tap distance          16.32 um (a filler in row 3)
+routed check                DRC clean, LVS 108 devices match
+block stage                 6 s (OpenROAD on one thread)
 ==========================  ==============================================================

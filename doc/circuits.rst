@@ -16,8 +16,8 @@ reaches 90% of VDDH within 20 ns of A rising and falls below 10% within 20 ns of
 sees only VDDL, is weakest against the PMOS it must overpower.
 
 The sizing decks are in ``benches/sizing`` and run with ``benches/sizing/run.sh``. The figures in this
-document come from that command at commit ba6d5ee, and those of ts33_isolo_1 at commit d5ae9a5. The same figures after extraction come from signoff's
-benches and are in ``doc/datasheet.rst``.
+document come from that command at commit ba6d5ee, and those of ts33_isolo_1 at commit d5ae9a5. The
+same figures after extraction come from signoff's benches and are in ``doc/datasheet.rst``.
 
 Single-ended shifter, ts33_lsup_se_1
 ------------------------------------
