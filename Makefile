@@ -25,7 +25,7 @@ all: views block
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/cells/%.tcl layout/lib/template.tcl layout/build.tcl
+build/gds/%.gds: layout/cells/%.tcl $(wildcard layout/lib/*.tcl) layout/build.tcl
 	@mkdir -p build/log
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
 		> build/log/$*.magic.log 2>&1 < /dev/null

@@ -3,14 +3,7 @@
 set width [ts33::frame ts33_isolo_1 26]
 
 # input inverter on VDDL
-ts33::lv_island 0.39 2.265
-ts33::lv_window 0.43 0.86 2.30 3.50
-ts33::device sg13_lv_pmos 1.105 1.56 w 0.70 l 0.13
-ts33::device sg13_lv_nmos 1.105 2.91 w 0.40 l 0.13
-
-# island tie
-ts33::rect nsd 1.725 1.21 2.025 1.91
-ts33::rect nsc 1.795 1.28 1.955 1.84
+ts33::lv_input_inverter
 
 # XNAB, XNISO and the XNA over XNISOB stack on one diffusion
 ts33::rect hvndiff 2.885 0.63 4.845 3.43
@@ -61,8 +54,6 @@ ts33::rect pc 8.56 4.47 8.72 4.63
 ts33::rect m1 8.48 4.42 8.80 5.00
 
 # AB: inverter drains to a strip over the NAB gates
-ts33::rect m1 0.72 1.28 0.98 2.40
-ts33::rect m1 0.72 2.14 1.49 2.40
 ts33::rect m1 1.23 2.14 1.49 4.01
 ts33::rect poly 1.21 3.73 1.51 4.03
 ts33::rect pc 1.28 3.80 1.44 3.96
@@ -113,14 +104,7 @@ ts33::rect m1 11.06 2.60 11.32 4.31
 ts33::rect m1 11.06 4.05 12.16 4.31
 ts33::rect m1 11.84 4.05 12.16 6.80
 
-# VDDL: inverter source and island tie up to the rail
-ts33::rect m1 1.23 1.28 2.01 1.84
-ts33::rect m1 1.75 1.28 2.01 3.96
-ts33::rect via1 1.78 3.68 1.98 3.88
-
 # source straps to VSS
-ts33::rect m1 0.31 0.00 0.53 3.04
-ts33::rect m1 0.31 2.78 0.98 3.04
 foreach x {3.735 5.455 8.775} {
     ts33::rect m1 $x 0.00 [expr {$x + 0.26}] 3.41
 }

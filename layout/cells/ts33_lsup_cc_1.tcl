@@ -3,14 +3,7 @@
 set width [ts33::frame ts33_lsup_cc_1 16]
 
 # input inverter on VDDL
-ts33::lv_island 0.39 2.265
-ts33::lv_window 0.43 0.86 2.30 3.50
-ts33::device sg13_lv_pmos 1.105 1.56 w 0.70 l 0.13
-ts33::device sg13_lv_nmos 1.105 2.91 w 0.40 l 0.13
-
-# island tie
-ts33::rect nsd 1.725 1.21 2.025 1.91
-ts33::rect nsc 1.795 1.28 1.955 1.84
+ts33::lv_input_inverter
 
 # XNA and XNAB as one row of four fingers, A gates left and AB gates right
 ts33::device sg13_hv_nmos 4.695 1.98 w 2.8 l 0.45 nf 4
@@ -33,8 +26,6 @@ ts33::rect pc 2.32 0.47 2.48 0.63
 ts33::rect m1 2.24 0.42 2.56 0.86
 
 # AB: inverter drains to a strip over the AB fingers
-ts33::rect m1 0.72 1.28 0.98 2.40
-ts33::rect m1 0.72 2.14 1.49 2.40
 ts33::rect m1 1.23 2.14 1.49 3.94
 ts33::rect poly 1.21 3.64 1.51 3.94
 ts33::rect pc 1.28 3.71 1.44 3.87
@@ -61,14 +52,7 @@ ts33::rect m1 2.27 5.32 2.53 6.60
 ts33::rect poly 2.25 5.25 2.55 5.60
 ts33::rect pc 2.32 5.37 2.48 5.53
 
-# VDDL: inverter source and island tie up to the rail
-ts33::rect m1 1.23 1.28 2.01 1.84
-ts33::rect m1 1.75 1.28 2.01 3.96
-ts33::rect via1 1.78 3.68 1.98 3.88
-
 # source straps to VSS
-ts33::rect m1 0.31 0.00 0.53 3.04
-ts33::rect m1 0.31 2.78 0.98 3.04
 ts33::rect m1 2.905 0.00 3.165 0.70
 ts33::rect m1 4.565 0.00 4.825 0.70
 ts33::rect m1 6.225 0.00 6.485 0.70
