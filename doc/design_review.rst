@@ -53,8 +53,10 @@ First review
      - high
      - 4 by 4 grids in one ngspice process per arc and corner, lowest VDDL by bisection in eight steps,
        comparison studies at the typical corner only, and a budget of run counts times measured seconds.
-     - ``.ci/run`` prints each stage's time. The budget is measured again with the characteriser and
-       again at the fast corner.
+     - ``.ci/run`` prints each stage's time. At commit d5ae9a5 on 8 cores the whole run took 6.1 min,
+       2.7 min of it characterisation. A grid point takes 0.4 s for ts33_inv_1 and 2.3 to 3.4 s for
+       the extracted shifters, over the plan's 2 s, which is on the pending list until the fast corner
+       is added.
    * - 5
      - Leakage read from a settled transient window cannot meet a DC operating point within 5% on
        stacked cells. Two stacked off HV NMOS read 8.9 pA against 42.9 fA from ``.op``.
