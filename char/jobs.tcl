@@ -67,11 +67,10 @@ proc char::arc_job {folder cell corner input side netlist} {
             foreach {edge start end} [list rise $t1 $t2 fall $t2 $stop] {
                 set index [expr {$edge eq "rise" ? 1 : 2}]
                 foreach {output outedge} [expr {[dict exists $switching $edge] ? [dict get $switching $edge] : {}}] {
-                    set direction $outedge
                     set measures [list \
-                        "d${index}_$output trig v($input) val=[expr {$vin / 2.0}] td=${start}n $edge=1 targ v($output) val=[expr {$vdd / 2.0}] td=${start}n $direction=1" \
-                        "lo${index}_$output when v($output)=[expr {$vdd * 0.2}] td=${start}n $direction=1" \
-                        "hi${index}_$output when v($output)=[expr {$vdd * 0.8}] td=${start}n $direction=1" \
+                        "d${index}_$output trig v($input) val=[expr {$vin / 2.0}] td=${start}n $edge=1 targ v($output) val=[expr {$vdd / 2.0}] td=${start}n $outedge=1" \
+                        "lo${index}_$output when v($output)=[expr {$vdd * 0.2}] td=${start}n $outedge=1" \
+                        "hi${index}_$output when v($output)=[expr {$vdd * 0.8}] td=${start}n $outedge=1" \
                         "end${index}_$output find v($output) at=[expr {$end - 0.01}]n"]
                     foreach measure $measures {
                         set name [lindex $measure 0]
@@ -236,7 +235,7 @@ proc char::leakage_job {folder cell corner vector netlist} {
     # the operating point needs a tighter tolerance than the transients: at 1e-4 an
     # always-on load left its node 0.3 mV above VDDH and the leakage 8% low
     set lines [list "* $cell state {$vector}, operating point, corner $name"]
-    lappend lines {*}[model_lines $corner] ".option reltol=1e-6" {*}[supply_lines $corner]
+    lappend lines {*}[model_lines $corner 1e-6] {*}[supply_lines $corner]
     foreach {pin level} $vector {
         set volts [supply_volts $corner [dict get [dict get $info inputs] $pin]]
         lappend lines "v_$pin $pin 0 [expr {$level ? $volts : 0}]"

@@ -49,14 +49,16 @@ proc char::read_netlist {path cell} {
     return [dict create body $body ports $ports nodes $nodes]
 }
 
-proc char::model_lines {corner} {
+# Models, supplies' parameters and temperature of a corner; an operating point
+# needs a tighter tolerance than the transients (see the leakage job)
+proc char::model_lines {corner {reltol 1e-4}} {
     set process [dict get $corner process]
     return [list \
         ".lib cornerMOShv.lib mos_$process" \
         ".lib cornerMOSlv.lib mos_$process" \
         ".param vdd=[dict get $corner vdd] vddl=[dict get $corner vddl]" \
         ".temp [dict get $corner temp]" \
-        ".option reltol=1e-4"]
+        ".option reltol=$reltol"]
 }
 
 # Supply sources; the cell's body is placed at the top level, so every node

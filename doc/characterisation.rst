@@ -91,11 +91,12 @@ char.test                corner table (a missing corner, a missing ``vddl``, the
                          and of the worst state and slowest side state in both orders, and
                          the sense of the inverter's arcs
 figures.test             both Liberty files read back with liberty-parser, area against the
-                         LEF, cell_leakage_power against the worst state, each state's
-                         leakage against a plain ``.op`` of our own within 5%, and one grid
-                         point of the arc job against a deck of our own within 1%
+                         LEF, cell_leakage_power against the worst state, and one grid point
+                         of the arc job against a deck of our own within 1%
 input_capacitance.test   ts33_inv_1's input capacitance against a hand calculation within 20%
-leakage_op.test          the bench leakage_op on the typical Liberty, a state scaled by 1.055
+leakage_op.test          the bench leakage_op on the typical Liberty, which sets every state of
+                         every cell up from its ``when`` alone and compares a plain ``.op``
+                         within 5%, a state scaled by 1.055
                          (fails) and 1.045 (passes), two states exchanged in either order
                          (fails), a stacked pair of off devices against the characteriser,
                          and missing or garbled inputs

@@ -53,26 +53,6 @@ foreach corner {typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C} {
     } -result 1
 }
 
-# Leakage per state against a separate operating point, within 5%
-
-test leakage-operating-point {each inverter state's leakage agrees with a plain .op} -body {
-    set cell [read_liberty typ_1p2V_3p3V_25C ts33_inv_1]
-    set misses {}
-    foreach {when supply value} [dict get $cell leakage] {
-        if {$supply ne "VDDH"} {
-            continue
-        }
-        set volts [expr {$when eq "A" ? 3.3 : 0}]
-        set log [own_deck leakage_[string map {! not_} $when] $typical [list "va A 0 $volts" \
-            .control "set num_threads=1" op "let p = -i(vvddh) * 3.3 * 1e12" {echo "result p $&p"} .endc]]
-        set power [dict get [char::parse_results $log p] p]
-        if {![within $value $power 5]} {
-            lappend misses "$when: Liberty $value pW, .op $power pW"
-        }
-    }
-    set misses
-} -result {}
-
 # Sense and edges: one grid point of the characteriser against a deck of our own
 
 test sense-simulation {a rising A gives Liberty's falling Y, a falling A its rising Y} -body {

@@ -71,7 +71,6 @@ proc ts33::frame {name sites} {
 proc ts33::device {kind x y args} {
     variable cell
     variable part
-    variable pins
 
     set defaults [sg13g2::${kind}_defaults]
     set options {topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0 guard 0}
