@@ -40,10 +40,10 @@ $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice) signoff/ts33.toml
 characterise: $(LIBS)
 
 # every job in its own folder, run in parallel, then one Liberty per corner
-$(LIBS) &: $(EXTRACTED) $(CHAR) signoff/ts33.limits.toml
+$(LIBS) &: $(EXTRACTED) $(CHAR) signoff/ts33.limits.toml signoff/ts33.toml
 	tclsh char/char.tcl plan
 	$(MAKE) --no-print-directory -f build/char/jobs.mk -j$(JOBS) -k
-	tclsh char/char.tcl liberty
+	tclsh char/char.tcl liberty $(CORNERS)
 
 build/verilog/%.v: verilog/%.v $(TYPICAL) char/specify.py
 	@mkdir -p build/verilog

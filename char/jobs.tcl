@@ -62,7 +62,7 @@ proc char::arc_job {folder cell corner input side netlist} {
             set times [edge_times $slew $load [dict get $grid settle]]
             dict with times {}
             lappend lines "alterparam ramp=${ramp}n" "alterparam ts=${ts}n" "alterparam t1=${t1}n" \
-                "alterparam t2=${t2}n" "alterparam cload=${load}p" reset "tran 5p ${stop}n"
+                "alterparam t2=${t2}n" "alterparam cload=${load}p" reset {*}[tran_lines 5p ${stop}n]
             set point ${i}_$j
             foreach {edge start end} [list rise $t1 $t2 fall $t2 $stop] {
                 set index [expr {$edge eq "rise" ? 1 : 2}]
@@ -130,13 +130,20 @@ proc char::arc_figures {cell corner input switching results} {
                 }
                 foreach {output outedge} [dict get $switching $edge] {
                     set rail [expr {$outedge eq "rise" ? $vdd : 0.0}]
-                    settled [dict get $results end${index}_${output}_$point] $rail $vdd \
-                        "$cell $output after $input $edge at slew $slew ns, load $load pF"
+                    set what "$cell $output after $input $edge at slew $slew ns, load $load pF"
+                    settled [dict get $results end${index}_${output}_$point] $rail $vdd $what
                     set delay [expr {[dict get $results d${index}_${output}_$point] * 1e9}]
-                    set slewout [expr {abs([dict get $results hi${index}_${output}_$point] \
-                                         - [dict get $results lo${index}_${output}_$point]) * 1e9}]
-                    if {$delay <= 0 || $slewout <= 0} {
-                        error "$cell $output after $input $edge: delay $delay ns and slew $slewout ns must be positive"
+                    # 20% before 80% on a rising output, 80% before 20% on a falling one
+                    set slewout [expr {([dict get $results hi${index}_${output}_$point] \
+                                      - [dict get $results lo${index}_${output}_$point]) * 1e9}]
+                    if {$outedge eq "fall"} {
+                        set slewout [expr {-$slewout}]
+                    }
+                    set window [expr {$end - $start}]
+                    foreach {name value} [list delay $delay slew $slewout] {
+                        if {$value <= 0 || $value >= $window} {
+                            error "$what: $name [format %.4g $value] ns lies outside the edge's window of 0 to [format %.4g $window] ns"
+                        }
                     }
                     if {$outedge eq "rise"} {
                         set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
@@ -179,7 +186,7 @@ proc char::capacitance_job {folder cell corner input netlist} {
         lappend lines "c_$output $output 0 1f"
     }
     lappend lines {*}[dict get $netlist body]
-    lappend lines .control "set num_threads=1" "tran 1p ${stop}n" \
+    lappend lines .control "set num_threads=1" {*}[tran_lines 1p ${stop}n] \
         "meas tran q_rise integ i(v_$input) from=${t1}n to=${t2}n" "echo \"result q_rise \$&q_rise\"" \
         "meas tran q_fall integ i(v_$input) from=${t2}n to=${stop}n" "echo \"result q_fall \$&q_fall\"" \
         .endc .end
@@ -190,9 +197,9 @@ proc char::capacitance_job {folder cell corner input netlist} {
 
 # pF; the source delivers charge on a rising edge and takes it back on a falling one
 proc char::capacitance_figures {results vin what} {
-    set rise [expr {-[dict get $results q_rise] / $vin * 1e12}]
-    set fall [expr {[dict get $results q_fall] / $vin * 1e12}]
-    if {$rise <= 0 || $fall <= 0} {
+    set rise [expr {-[number [dict get $results q_rise] "$what rising charge"] / $vin * 1e12}]
+    set fall [expr {[number [dict get $results q_fall] "$what falling charge"] / $vin * 1e12}]
+    if {!($rise > 0 && $fall > 0 && $rise < Inf && $fall < Inf)} {
         error "$what: charge over swing gives $rise and $fall pF, which must be positive"
     }
     return [dict create rise $rise fall $fall]
@@ -220,8 +227,9 @@ proc char::leakage_job {folder cell corner vector netlist} {
     set lines [list "* $cell state {$vector}, setting transient, corner $name"]
     lappend lines {*}[model_lines $corner] {*}[supply_lines $corner] {*}$sources
     lappend lines {*}[dict get $netlist body]
-    lappend lines .control "set num_threads=1" "tran 2p 10n"
+    lappend lines .control "set num_threads=1" {*}[tran_lines 2p 10n]
     set nodes [dict get $netlist nodes]
+    set expected {}
     set index 0
     foreach node $nodes {
         lappend lines "meas tran n$index find v($node) at=10n" "echo \"result n$index \$&n$index\""

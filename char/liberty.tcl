@@ -1,15 +1,17 @@
 # Liberty writer
 
-# Largest of several values; an empty or non-numeric list is an error
+# Largest of several values; an empty list or a value that is not a finite number is an error
 proc char::greatest {values what} {
     if {[llength $values] == 0} {
         error "no value for $what"
     }
+    foreach value $values {
+        if {[catch {number $value $what}]} {
+            error "$what: '$value' is not a finite number"
+        }
+    }
     set best [lindex $values 0]
     foreach value $values {
-        if {![string is double -strict $value]} {
-            error "$what: '$value' is not a number"
-        }
         if {$value > $best} {
             set best $value
         }
@@ -69,9 +71,15 @@ proc char::format_list {values} {
 proc char::table_lines {indent kind template grid table} {
     set rows {}
     set count [llength [dict get $grid loads]]
+    if {[dict size $table] != [llength [dict get $grid slews]] * $count} {
+        error "$kind has [dict size $table] values for a [llength [dict get $grid slews]] by $count grid"
+    }
     for {set i 0} {$i < [llength [dict get $grid slews]]} {incr i} {
         set row {}
         for {set j 0} {$j < $count} {incr j} {
+            if {![dict exists $table ${i}_$j]} {
+                error "$kind has no value at point ${i}_$j of its [llength [dict get $grid slews]] by $count grid"
+            }
             lappend row [dict get $table ${i}_$j]
         }
         lappend rows "\"[format_list $row]\""
@@ -154,10 +162,80 @@ proc char::library_lines {corner cells figures} {
     }
 
     foreach cell $cells {
+        if {![dict exists $figures $cell]} {
+            error "no figures for $cell at [dict get $corner name]"
+        }
+        check_figures $cell [dict get $corner name] [dict get $figures $cell]
         lappend lines {*}[cell_lines $cell [dict get $figures $cell]]
     }
     lappend lines "\}"
     return $lines
+}
+
+# Every figure that a logic cell's Liberty needs, finite and of its sign: a
+# state's leakage per supply at least 0, capacitance, delay and slew above 0
+proc char::check_figures {cell corner figures} {
+    set info [cell_info $cell]
+    set what "$cell at $corner"
+    if {![dict exists $figures area] || [catch {number [dict get $figures area] "$what area"} area] || $area <= 0} {
+        error "$what: no positive area"
+    }
+    if {![dict get $info logic]} {
+        return
+    }
+
+    set states [expr {[dict exists $figures leakage] ? [dict get $figures leakage] : {}}]
+    foreach vector [vectors $cell] {
+        set found {}
+        foreach {when power} $states {
+            if {$when eq $vector} {
+                lappend found $power
+            }
+        }
+        if {[llength $found] != 1} {
+            error "$what: leakage state [when_string $vector] has [llength $found] results, not one"
+        }
+        set power [lindex $found 0]
+        if {[lsort [dict keys $power]] ne [lsort [dict get $info supplies]]} {
+            error "$what: leakage state [when_string $vector] gives supplies {[dict keys $power]}, not {[dict get $info supplies]}"
+        }
+        dict for {supply watts} $power {
+            if {[catch {number $watts x}] || $watts < 0} {
+                error "$what: leakage of state [when_string $vector] from $supply is '$watts', not a finite number of at least 0"
+            }
+        }
+    }
+    if {[llength $states] != 2 * [llength [vectors $cell]]} {
+        error "$what: [expr {[llength $states] / 2}] leakage results for [llength [vectors $cell]] states"
+    }
+
+    foreach {pin supply} [dict get $info inputs] {
+        foreach edge {rise fall} {
+            if {![dict exists $figures capacitance $pin $edge]
+                    || [catch {number [dict get $figures capacitance $pin $edge] x} value] || $value <= 0} {
+                error "$what: no positive $edge capacitance of $pin"
+            }
+        }
+        if {![dict exists $figures arcs $pin] || [dict size [dict get $figures arcs $pin]] == 0} {
+            error "$what: no arc from $pin"
+        }
+        dict for {side outputs} [dict get $figures arcs $pin] {
+            dict for {output edges} $outputs {
+                dict for {edge tables} $edges {
+                    foreach figure {delay slew energy} {
+                        if {![dict exists $tables $figure]} {
+                            error "$what: $pin to $output $edge has no $figure table"
+                        }
+                        dict for {point value} [dict get $tables $figure] {
+                            if {[catch {number $value x}] || ($figure ne "energy" && $value <= 0)} {
+                                error "$what: $pin to $output $edge $figure at point $point is '$value'"
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
 }
 
 proc char::cell_lines {cell figures} {

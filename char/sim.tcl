@@ -3,6 +3,8 @@
 namespace eval char {
     # share of the swing within which an output must have settled
     variable level_tolerance 0.1
+    # log lines that void a run
+    variable failure {failed|^\s*error|\serror[: ]|no such vector|not found|interrupted}
 }
 
 # Body, ports and nodes of the flat netlist that signoff extract writes
@@ -28,6 +30,9 @@ proc char::read_netlist {path cell} {
     }
     if {$inside != 2} {
         error "$path holds no complete subcircuit $cell"
+    }
+    if {![llength [lsearch -all -regexp $body {^[Xx]}]]} {
+        error "$path: subcircuit $cell holds no device"
     }
 
     # node names of transistors (first four) and capacitors (first two)
@@ -82,35 +87,71 @@ proc char::supply_volts {corner supply} {
 # Run ngspice on a deck in its own folder; returns the log text
 proc char::run_ngspice {folder deck} {
     global env
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the kit's models cannot be found"
+    }
     set folder [file normalize $folder]
     set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $init]} {
+        error "no ngspice start-up file of the kit at $init"
+    }
     file copy -force $init [file join $folder .spiceinit]
     set log [file join $folder [file rootname $deck].log]
+    file delete $log
     set here [pwd]
     cd $folder
     set failed [catch {exec env PDK=ihp-sg13g2 ngspice -b $deck > $log 2>@1} message]
     cd $here
-    set text [read_file $log "ngspice log"]
+    set text [expr {[file exists $log] ? [read_file $log "ngspice log"] : ""}]
     if {$failed} {
-        error "ngspice failed on [file join $folder $deck]: $message"
+        set first [lsearch -nocase -inline -regexp [split $text \n] $char::failure]
+        set reason [expr {$first ne "" ? [string trim $first] : $message}]
+        error "ngspice failed on [file join $folder $deck]: $reason"
     }
     return $text
 }
 
+# Lines of one transient: a stop after three times the points that the step
+# gives, so that a run whose time step collapses ends with an error
+proc char::tran_lines {step stop args} {
+    # the ratio of two decimal times can come out a rounding error above a whole number
+    set points [expr {int(ceil([seconds $stop] / [seconds $step] - 1e-6))}]
+    return [list "stop after [expr {3 * $points}]" [join [list tran $step $stop {*}$args]]]
+}
+
+# A SPICE time such as 5p or 31.2n in seconds
+proc char::seconds {time} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp {^([0-9.eE+-]+)([fpnum]?)$} $time -> mantissa prefix]
+            || ![string is double -strict $mantissa]} {
+        error "cannot read the time '$time'"
+    }
+    return [expr {$mantissa * ($prefix eq "" ? 1.0 : [dict get $scales $prefix])}]
+}
+
 # Results are 'result NAME VALUE' lines; any other line that names a result,
-# a failed measurement or an error voids the run
+# a failed measurement, an error or an interrupted run voids the run
 proc char::parse_results {text expected} {
+    variable failure
     set results {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {failed|^error|\serror[: ]|no such vector|not found} $line]} {
+        if {[regexp {condition met: stop\s+after\s+(\d+)} $line -> count]} {
+            error "ngspice stopped a transient at its limit of $count time points"
+        }
+        if {[regexp -nocase $failure $line]} {
             error "ngspice reported: [string trim $line]"
         }
         if {![string match "result*" $line]} {
             continue
         }
-        if {![regexp {^result ([A-Za-z0-9_]+) (\S+)$} [string trim $line] -> name value]
-                || ![string is double -strict $value]} {
+        if {![regexp {^result ([A-Za-z0-9_]+) (\S+)$} [string trim $line] -> name value]} {
             error "cannot read the ngspice line '[string trim $line]'"
+        }
+        if {[catch {number $value "ngspice's $name"} value]} {
+            error "cannot read the ngspice line '[string trim $line]': $value"
         }
         if {[dict exists $results $name]} {
             error "ngspice gave $name twice"
@@ -123,6 +164,17 @@ proc char::parse_results {text expected} {
         }
     }
     return $results
+}
+
+# A finite decimal number; nan, inf, an overflow and hexadecimal are refused
+proc char::number {value what} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$what is '$value', not a finite number"
+    }
+    if {[catch {expr {double($value)}} converted] || abs($converted) == Inf} {
+        error "$what is '$value', not a finite number"
+    }
+    return $value
 }
 
 proc char::settled {value rail swing what} {

@@ -68,12 +68,52 @@ which sets every state up from its Liberty ``when`` alone, found ts33_lsup_se_1'
 at the typical corner: at ``reltol`` 1e-4 the ``.op`` stopped with OUTB 0.3 mV above VDDH, inside the
 tolerance, and read 2.09 pW where the converged point gives 2.28 pW.
 
-A job fails, and with it ``make``, when the extracted netlist is missing or has a line the reader does
-not know, when ngspice exits with an error or prints an error or a failed measurement, when an expected
-figure is missing or is not a number, or when a delay, slew or capacitance comes out zero or negative.
 Internal energy of one edge can be negative: on a rising input, charge flows back into VDDH through the
 PMOS gate capacitance, and it is drawn again on the falling input. The sum over a rise and a fall is
 the figure that signoff checks.
+
+What is refused
+---------------
+
+The characteriser stops with a one-line message, and ``make`` with it, rather than write a Liberty from
+figures it cannot trust. A job removes its old ``result`` before it starts and writes the new one under
+another name, which it renames only once every figure has passed, so a failed job leaves no result
+behind. The generated ``jobs.mk`` carries ``.DELETE_ON_ERROR:`` for the same reason.
+
+A job fails when:
+
+- the extracted netlist is missing, is cut off before ``.ends``, has a line the reader does not know, or
+  holds no transistor;
+- ngspice is not on ``PATH``, the kit's ``.spiceinit`` is missing, or ngspice exits with an error. The
+  message then carries the log's first error line, for example ``unknown subckt`` with the model's name;
+- the log holds an error, a failed measurement or an interrupted run;
+- a transient runs past three times the time points that its step gives (``stop after`` in the deck).
+  The limit is a count, so a run whose time step collapses ends with an error at the same point on
+  every machine;
+- a result line is missing, repeated, or holds anything but a finite decimal number (``nan``, ``inf``,
+  ``1e999`` and hexadecimal are refused);
+- an output has not settled within 10% of its rail before the next edge;
+- a delay or slew is not above zero or not below the length of the edge's window, or a slew's 20% and
+  80% crossings come in the wrong order for the output's edge;
+- a capacitance is not a finite number above zero.
+
+``tclsh char/char.tcl liberty CORNER...`` removes every old ``build/lib/ts33_*.lib`` first, and then
+stops when:
+
+- the corners given (the Makefile passes ``CORNERS``) differ from those of the limits file or of the
+  ``[[corner]]`` tables in ``signoff/ts33.toml``, so a renamed or dropped corner leaves no stale Liberty;
+- it is asked for fewer cells than the characteriser's table holds (``CELLS=...`` serves only ``plan``
+  and ``job``), in which case the built Liberty files are left as they are;
+- a job's result is missing, empty, unreadable, or older than its job file or its netlist;
+- a logic cell lacks a leakage figure for one of its 2^n input states or for one of its supplies, or a
+  leakage is not a finite number of at least zero (a supply with no device on it gives exactly zero);
+- an input has no rise or fall capacitance above zero, or an input has no arc;
+- a delay, slew or energy table has a value that is not finite, a delay or slew that is not above zero,
+  or a count of values other than its index gives;
+- a side state's table is missing a point, or the greatest of several values is asked of a list that
+  holds a value that is not finite.
+
+Each Liberty file is written under another name and renamed when it is whole.
 
 Tests
 -----

@@ -66,6 +66,20 @@ test results-error {an ngspice error line fails} -body {
     char::parse_results "Error: unknown subckt: x0 y a vss vss nokit_nmos\nresult d1 1e-11\n" {d1}
 } -returnCodes error -match glob -result "ngspice reported: Error: unknown subckt*"
 
+foreach value {nan -nan inf -inf 1e999 0x10} {
+    test results-not-finite-$value "a result of $value fails" -body {
+        char::parse_results "result d1_Y_0_0 $value\n" {d1_Y_0_0}
+    } -returnCodes error -match glob -result "cannot read the ngspice line 'result d1_Y_0_0 $value': *not a finite number"
+}
+
+test results-finite-edge {the largest and smallest doubles ngspice prints are read} -body {
+    char::parse_results "result a 1.7e308\nresult b -4.9e-324\n" {a b}
+} -result {a 1.7e308 b -4.9e-324}
+
+test results-interrupted {a transient stopped at its step limit fails} -body {
+    char::parse_results "1 : condition met: stop  after 6000\ntran simulation interrupted\nresult d1 1e-11\n" {d1}
+} -returnCodes error -result "ngspice stopped a transient at its limit of 6000 time points"
+
 test results-missing {an expected figure that ngspice did not give fails} -body {
     char::parse_results "result d1 1e-11\n" {d1 s1}
 } -returnCodes error -result "ngspice gave no value for s1"
@@ -93,18 +107,81 @@ test netlist-unended {a netlist cut off before .ends fails} -body {
     char::read_netlist [case netlist_unended.spice] ts33_inv_1
 } -returnCodes error -match glob -result "*holds no complete subcircuit ts33_inv_1"
 
+test netlist-no-device {a subcircuit with no transistor fails} -body {
+    char::read_netlist [case netlist_no_device.spice] ts33_inv_1
+} -returnCodes error -match glob -result "*netlist_no_device.spice: subcircuit ts33_inv_1 holds no device"
+
 test ngspice-failed-run {a run on a model that no kit here has fails} -body {
     set corner [char::corner $char::limits typ_1p2V_3p3V_25C]
     set netlist [char::read_netlist [case netlist_unknown_model.spice] ts33_inv_1]
     char::capacitance_job [file join $scratch unknown_model] ts33_inv_1 $corner A $netlist
 } -returnCodes error -match glob -result "*"
 
-test ngspice-failed-run-names {the failed run names the missing model or ngspice's failure} -body {
+test ngspice-failed-run-names {the failed run names the model that no kit here has} -body {
     set corner [char::corner $char::limits typ_1p2V_3p3V_25C]
     set netlist [char::read_netlist [case netlist_unknown_model.spice] ts33_inv_1]
     catch {char::capacitance_job [file join $scratch unknown_model] ts33_inv_1 $corner A $netlist} message
-    regexp -nocase {ngspice failed|ngspice reported|nokit_nmos} $message
+    regexp {unknown subckt: x0 y a vss vss nokit_nmos} $message
 } -result 1
+
+# ngspice itself
+
+# Runs a script with ngspice off PATH, and puts PATH back
+proc without_ngspice {script} {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $::scratch no_tools]
+    array unset ::auto_execs
+    set failed [catch {uplevel 1 $script} message]
+    set ::env(PATH) $saved
+    array unset ::auto_execs
+    return [list $failed $message]
+}
+
+test ngspice-not-installed {with no ngspice on PATH a run fails and says so} -body {
+    file mkdir [file join $scratch no_ngspice]
+    without_ngspice {char::run_ngspice [file join $scratch no_ngspice] none.sp}
+} -result {1 {ngspice is not on PATH}}
+
+test ngspice-not-installed-model {with no ngspice the unknown-model run does not pass for the model's error} -body {
+    set corner [char::corner $char::limits typ_1p2V_3p3V_25C]
+    set netlist [char::read_netlist [case netlist_unknown_model.spice] ts33_inv_1]
+    lassign [without_ngspice {
+        char::capacitance_job [file join $scratch unknown_model_no_ngspice] ts33_inv_1 $corner A $netlist
+    }] failed message
+    list $failed [regexp {unknown subckt: x0 y a vss vss nokit_nmos} $message]
+} -result {1 0}
+
+# An RC deck whose largest time step is the step over a factor, stepped by tran_lines
+proc step_deck {name factor} {
+    set lines [list "* $name: an RC step with the time step capped at 5p / $factor" \
+        "v1 a 0 pwl(0 0 1n 0 1.1n 1)" "r1 a b 1k" "c1 b 0 1p" \
+        .control "set num_threads=1" {*}[char::tran_lines 5p 10n 0 [expr {5.0 / $factor}]p] \
+        "meas tran vb find v(b) at=9n" {echo "result vb $&vb"} .endc .end]
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    char::write_deck $folder $name.sp $lines
+    char::parse_results [char::run_ngspice $folder $name.sp] {vb}
+}
+
+test tran-lines {a transient stops after three times the points of its step} -body {
+    char::tran_lines 5p 31.2n
+} -result {{stop after 18720} {tran 5p 31.2n}}
+
+test tran-limit-inside {a run with 2.8 times the planned points ends} -body {
+    expr {[dict get [step_deck step_inside 2.8] vb] > 0.99}
+} -result 1
+
+test tran-limit-past {a run with 3.2 times the planned points stops with an error} -body {
+    step_deck step_past 3.2
+} -returnCodes error -result "ngspice stopped a transient at its limit of 6000 time points"
+
+test seconds-read {SPICE times with and without a prefix} -body {
+    lmap time {5p 31.2n 2u 1e-9} {format %.3g [char::seconds $time]}
+} -result {5e-12 3.12e-08 2e-06 1e-09}
+
+test seconds-garbled {a time with an unknown suffix fails} -body {
+    char::seconds 5q
+} -returnCodes error -result "cannot read the time '5q'"
 
 # limits the characteriser applies
 
@@ -124,6 +201,16 @@ test capacitance-sign {charge of the wrong sign fails} -body {
     char::capacitance_figures {q_rise 1.8e-14 q_fall 1.8e-14} 3.3 "ts33_inv_1 A"
 } -returnCodes error -match glob -result "ts33_inv_1 A: charge over swing gives *must be positive"
 
+foreach {name results} {
+    rise-infinite {q_rise -inf q_fall 1.32e-14}
+    fall-nan {q_rise -1.65e-14 q_fall nan}
+    rise-zero {q_rise 0 q_fall 1.32e-14}
+} {
+    test capacitance-$name "a charge of $results fails" -body {
+        char::capacitance_figures $results 3.3 "ts33_inv_1 A"
+    } -returnCodes error -match glob -result "ts33_inv_1 A*"
+}
+
 test capacitance-value {charge over swing in pF} -body {
     set figures [char::capacitance_figures {q_rise -1.65e-14 q_fall 1.32e-14} 3.3 "A"]
     list [format %.4f [dict get $figures rise]] [format %.4f [dict get $figures fall]]
@@ -135,13 +222,19 @@ test greatest-orders {the greatest of unequal values in both orders} -body {
     list [char::greatest {0.39 0.88} x] [char::greatest {0.88 0.39} x]
 } -result {0.88 0.88}
 
+foreach {order values} {first {NaN 0.3} second {0.3 NaN} infinite {0.3 Inf}} {
+    test greatest-not-finite-$order "a value that is not finite fails, given $order" -body {
+        char::greatest $values "Y delay"
+    } -returnCodes error -match glob -result "Y delay: '*' is not a finite number"
+}
+
 test greatest-empty {no value fails} -body {
     char::greatest {} "Y leakage"
 } -returnCodes error -result "no value for Y leakage"
 
 test greatest-garbled {a value that is not a number fails} -body {
     char::greatest {0.3 abc} "Y leakage"
-} -returnCodes error -result "Y leakage: 'abc' is not a number"
+} -returnCodes error -result "Y leakage: 'abc' is not a finite number"
 
 test worst-state-orders {the worst leakage state in both orders} -body {
     set low {{A 0} {VDDH 0.39 VDDL 0.0}}
@@ -159,6 +252,12 @@ test slowest-side-orders {the slowest side state at each point, in both orders} 
     set slow {0_0 0.20 0_1 0.25}
     list [char::slowest [list $fast $slow] d] [char::slowest [list $slow $fast] d]
 } -result {{0_0 0.20 0_1 0.30} {0_0 0.20 0_1 0.30}}
+
+foreach {order tables} {second {{0_0 0.1} {0_0 NaN}} first {{0_0 NaN} {0_0 0.1}}} {
+    test slowest-side-nan-$order "a side state's NaN fails, given $order" -body {
+        char::slowest $tables "A to Y cell_rise"
+    } -returnCodes error -match glob -result "A to Y cell_rise at 0_0: 'NaN' is not a finite number"
+}
 
 test slowest-side-missing {a side state without a point fails} -body {
     char::slowest {{0_0 0.1 0_1 0.3} {0_0 0.2}} "A to Y cell_rise"
