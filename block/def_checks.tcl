@@ -1,352 +1,173 @@
-# Checks of a routed ts33 block: tclsh block/def_checks.tcl DEF LEF...
+# Checks of a routed ts33 block, read through OpenROAD's database:
+# BLOCK=ODB, or BLOCK=DEF LEFS='TECH_LEF LEF...', openroad -exit -no_init -no_splash block/def_checks.tcl
 
 namespace eval defcheck {
+    variable chips 0
     variable tap ts33_tap
+    variable fill ts33_fill_*
     variable limit 18.0
     variable layer Metal2
     variable rail_bottom 3.56
     variable rail_top 4.00
-    variable orients {N S E W FN FS FE FW}
-    variable sections {PROPERTYDEFINITIONS VIAS STYLES NONDEFAULTRULES REGIONS COMPONENTS
-        PINS PINPROPERTIES BLOCKAGES SLOTS FILLS SPECIALNETS NETS SCANCHAINS GROUPS}
 }
 
-proc defcheck::read_text {path what} {
-    if {![file isfile $path]} {
-        error "$what $path does not exist"
+# Runs a read with OpenROAD's log held back. When the read fails, the first
+# error line of the log, which names the line or the cell, is the message.
+proc defcheck::quiet {kind path script} {
+    utl::redirectStringBegin
+    set failed [catch {uplevel 1 $script} result]
+    set log [utl::redirectStringEnd]
+    if {!$failed} {
+        return $result
     }
+    foreach line [split $log \n] {
+        if {[regexp {^\[(?:WARNING|ERROR) [A-Z]+-\d+\] (.*)$} $line -> detail]
+                && [string match -nocase *error* $detail]} {
+            regsub -nocase {^error: } $detail {} detail
+            error "$kind $path: $detail"
+        }
+    }
+    error "$kind $path: OpenROAD cannot read it ($result)"
+}
+
+proc defcheck::read_lefs {lefs} {
+    foreach lef $lefs {
+        if {![file isfile $lef]} {
+            error "LEF $lef does not exist"
+        }
+        quiet LEF $lef {read_lef $lef}
+    }
+}
+
+proc defcheck::kind {path} {
+    expr {[file extension $path] eq ".odb" ? "ODB" : "DEF"}
+}
+
+# A DEF goes into a chip of its own in OpenROAD's database, on the LEFs read
+# before, so that one OpenROAD can check many blocks. An .odb holds its own
+# LEFs and goes into a database of its own.
+proc defcheck::open_block {path} {
+    variable chips
+    if {![file isfile $path]} {
+        error "[kind $path] $path does not exist"
+    }
+
+    # database
+    if {[kind $path] eq "ODB"} {
+        set db [odb::dbDatabase_create]
+        if {[catch {odb::read_db $db $path} message]} {
+            odb::dbDatabase_destroy $db
+            error "ODB $path: $message"
+        }
+        if {[$db getChip] eq "NULL" || [[$db getChip] getBlock] eq "NULL"} {
+            odb::dbDatabase_destroy $db
+            error "ODB $path: OpenROAD read no block from it"
+        }
+        return [[$db getChip] getBlock]
+    }
+
+    # DEF
+    if {![ord::db_has_tech]} {
+        error "DEF $path: no technology LEF was read"
+    }
+    set db [ord::get_db]
+    set chip [odb::dbChip_create $db [$db getTech] block[incr chips]]
+    quiet DEF $path {read_def -chip block$chips $path}
+    set block [$chip getBlock]
+    if {$block eq "NULL"} {
+        error "DEF $path: OpenROAD read no block from it"
+    }
+
+    # read_def takes any count in the COMPONENTS line, and takes 100 units a
+    # micron when there is no UNITS line
     set channel [open $path]
     set text [read $channel]
     close $channel
-    return $text
+    if {![regexp -line {^\s*UNITS\s+DISTANCE\s+MICRONS\s} $text]} {
+        error "DEF $path: no UNITS DISTANCE MICRONS"
+    }
+    set listed [llength [$block getInsts]]
+    if {[regexp -line {^\s*COMPONENTS\s+(\d+)\s*;} $text -> expected] && $expected != $listed} {
+        error "DEF $path: COMPONENTS says $expected, but $listed are listed"
+    }
+    return $block
 }
 
-proc defcheck::lef_widths {paths} {
-    set widths [dict create]
-    foreach path $paths {
-        set macro ""
-        set number 0
-        foreach line [split [read_text $path LEF] \n] {
-            incr number
-            set words [regexp -all -inline {[^\s;]+} [lindex [split $line #] 0]]
-            switch -- [lindex $words 0] {
-                MACRO {
-                    set macro [lindex $words 1]
-                    set width ""
-                }
-                SIZE {
-                    if {$macro eq ""} {
-                        continue
-                    }
-                    lassign $words - width by height
-                    if {![string is double -strict $width] || $by ne "BY"} {
-                        error "$path line $number: cannot read SIZE of $macro"
-                    }
-                }
-                END {
-                    if {$macro eq "" || [lindex $words 1] ne $macro} {
-                        continue
-                    }
-                    if {$width eq ""} {
-                        error "$path: macro $macro has no SIZE"
-                    }
-                    dict set widths $macro $width
-                    set macro ""
-                }
-            }
-        }
-        if {$macro ne ""} {
-            error "$path: macro $macro has no END"
-        }
-    }
-    return $widths
-}
-
-# Statements of a DEF file as {line words}. They end at ";", except END lines,
-# which have none and end after the section name.
-proc defcheck::statements {path text} {
-    set statements {}
-    set words {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        foreach word [regexp -all -inline {[^\s;]+|;} [lindex [split $line #] 0]] {
-            if {[llength $words] == 0} {
-                set start $number
-            }
-            if {$word eq ";"} {
-                lappend statements [list $start $words]
-                set words {}
-                continue
-            }
-            lappend words $word
-            if {[lindex $words 0] eq "END" && [llength $words] == 2} {
-                lappend statements [list $start $words]
-                set words {}
-            }
-        }
-    }
-    if {[llength $words] > 0} {
-        error "$path line $start: statement has no ';'"
-    }
-    return $statements
-}
-
-proc defcheck::integers {args} {
-    foreach value $args {
-        if {![string is entier -strict $value]} {
-            return 0
-        }
-    }
-    return 1
-}
-
-proc defcheck::read_row {units words} {
-    variable orients
-    lassign $words - name site x y orient do sites by count step step_x step_y
-    if {[llength $words] < 13 || ([llength $words] > 13 && [lindex $words 13] ne "+")
-            || $do ne "DO" || $by ne "BY" || $step ne "STEP" || $orient ni $orients
-            || ![integers $x $y $sites $count $step_x $step_y]
-            || $sites < 1 || $count != 1 || $step_x <= 0 || $step_y != 0} {
-        return ""
-    }
-    return [dict create name $name site $site x [expr {$x / $units}] y [expr {$y / $units}] \
-        orient $orient sites $sites step [expr {$step_x / $units}]]
-}
-
-proc defcheck::read_component {units words} {
-    variable orients
-    lassign $words dash name master
-    if {$dash ne "-" || [llength $words] < 3 || $master eq "+"
-            || ([llength $words] > 3 && [lindex $words 3] ne "+")} {
-        return ""
-    }
-    set component [dict create name $name master $master status UNPLACED]
-    foreach index [lsearch -all -exact $words +] {
-        set status [lindex $words $index+1]
-        if {$status ni {PLACED FIXED COVER}} {
-            continue
-        }
-        lassign [lrange $words $index+2 $index+6] open x y close orient
-        if {$open ne "(" || $close ne ")" || ![integers $x $y] || $orient ni $orients} {
-            return ""
-        }
-        dict set component status $status
-        dict set component x [expr {$x / $units}]
-        dict set component y [expr {$y / $units}]
-        dict set component orient $orient
-    }
-    return $component
-}
-
-# Metal2 path segments of one special net as boxes. Ends are flush with the
-# points, which is how OpenROAD writes its stripes and follow-pins.
-proc defcheck::read_wiring {units words} {
+# Rows, cells and VDDL wires of the block, in database units. A row is
+# {name y left right}, a cell {name master y start end}.
+proc defcheck::read_block {block} {
     variable layer
-    set boxes {}
-    set count [llength $words]
-    for {set index 2} {$index < $count} {incr index} {
-        set word [lindex $words $index]
-        if {!($word eq "NEW" || ($word in {ROUTED FIXED COVER}
-                && [lindex $words $index-1] eq "+"))} {
-            continue
+    set rows {}
+    foreach row [$block getRows] {
+        if {[$row getDirection] ne "HORIZONTAL"} {
+            error "row [$row getName] is vertical"
         }
-        set wire_layer [lindex $words $index+1]
-        set width [lindex $words $index+2]
-        if {![integers $width]} {
-            error "cannot read the width of a $wire_layer wire"
-        }
-        set points {}
-        set index [expr {$index + 3}]
-        while {$index < $count} {
-            set word [lindex $words $index]
-            if {$word eq "+" && [lindex $words $index+1] in {SHAPE STYLE MASK}} {
-                incr index 3
-            } elseif {$word eq "("} {
-                set close [lsearch -exact -start $index $words )]
-                if {$close < 0} {
-                    error "point without ')' in a $wire_layer wire"
-                }
-                lassign [lrange $words $index+1 $close-1] x y
-                lassign [lindex $points end] last_x last_y
-                if {$x eq "*"} {
-                    set x $last_x
-                }
-                if {$y eq "*"} {
-                    set y $last_y
-                }
-                if {![integers $x $y]} {
-                    error "cannot read point ( [lrange $words $index+1 $close-1] ) in a $wire_layer wire"
-                }
-                lappend points [list $x $y]
-                set index [expr {$close + 1}]
-            } elseif {$word in {NEW +}} {
-                break
-            } else {
-                incr index
-            }
-        }
-        incr index -1
-        if {$wire_layer ne $layer || $width == 0} {
-            continue
-        }
+        lassign [$row getOrigin] x y
+        lappend rows [list [$row getName] $y $x [expr {$x + [$row getSiteCount] * [$row getSpacing]}]]
+    }
+    if {[llength $rows] == 0} {
+        error "no ROW"
+    }
 
-        set half [expr {$width / 2.0}]
-        foreach start [lrange $points 0 end-1] end [lrange $points 1 end] {
-            lassign $start x1 y1
-            lassign $end x2 y2
-            if {$x1 == $x2 && $y1 == $y2} {
-                continue
+    set cells {}
+    foreach inst [$block getInsts] {
+        set name [$inst getName]
+        set status [$inst getPlacementStatus]
+        if {$status ni {PLACED LOCKED FIRM}} {
+            error "component $name is $status, not PLACED or FIXED"
+        }
+        if {[$inst getOrient] ni {R0 R180 MX MY}} {
+            error "component $name is rotated ([$inst getOrient]), so its width is not its master's"
+        }
+        set box [$inst getBBox]
+        lappend cells [list $name [[$inst getMaster] getName] [$box yMin] [$box xMin] [$box xMax]]
+    }
+
+    set net [$block findNet VDDL]
+    set stripes {}
+    if {$net ne "NULL"} {
+        foreach wire [$net getSWires] {
+            foreach box [$wire getWires] {
+                if {[$box isVia] || [[$box getTechLayer] getName] ne $layer} {
+                    continue
+                }
+                if {[$box xMax] > [$box xMin] && [$box yMax] > [$box yMin]} {
+                    lappend stripes [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
+                }
             }
-            if {$x1 == $x2} {
-                set box [list [expr {$x1 - $half}] [expr {min($y1, $y2)}] \
-                    [expr {$x1 + $half}] [expr {max($y1, $y2)}]]
-            } elseif {$y1 == $y2} {
-                set box [list [expr {min($x1, $x2)}] [expr {$y1 - $half}] \
-                    [expr {max($x1, $x2)}] [expr {$y1 + $half}]]
-            } else {
-                error "diagonal $wire_layer segment ( $start ) ( $end )"
-            }
-            lappend boxes [lmap value $box {expr {$value / $units}}]
         }
     }
-    return $boxes
+    return [dict create units [expr {double([$block getDbUnitsPerMicron])}] rows $rows \
+        cells $cells vddl [expr {$net ne "NULL"}] stripes $stripes]
 }
 
-proc defcheck::read_def {path} {
-    variable sections
-    set def [dict create path $path units "" die "" rows {} components {} vddl {}]
-    set found {}
-    set section ""
-    foreach statement [statements $path [read_text $path DEF]] {
-        lassign $statement line words
-        set key [lindex $words 0]
-        set where "$path line $line"
-
-        # inside a section
-        if {$section ne ""} {
-            if {$key eq "END"} {
-                if {[lindex $words 1] ne $section} {
-                    error "$where: END [lindex $words 1] inside $section"
-                }
-                if {$section eq "COMPONENTS" && [llength [dict get $def components]] != $expected} {
-                    error "$path: COMPONENTS says $expected, but [llength [dict get $def components]] are listed"
-                }
-                set section ""
-            } elseif {$section eq "COMPONENTS"} {
-                set component [read_component $units $words]
-                if {$component eq ""} {
-                    error "$where: cannot read component: [join $words]"
-                }
-                if {[dict get $component status] ni {PLACED FIXED}} {
-                    error "$where: component [dict get $component name] is [dict get $component status], not PLACED or FIXED"
-                }
-                dict lappend def components $component
-            } elseif {$section eq "SPECIALNETS" && $key eq "-" && [lindex $words 1] eq "VDDL"} {
-                if {[catch {read_wiring $units $words} boxes]} {
-                    error "$where: VDDL: $boxes"
-                }
-                dict set def vddl [concat [dict get $def vddl] $boxes]
-            }
-            continue
-        }
-
-        # header and sections
-        if {($key in {ROW DIEAREA} || $key in $sections) && [dict get $def units] eq ""} {
-            error "$where: $key before UNITS"
-        }
-        switch -- $key {
-            UNITS {
-                lassign $words - distance microns units
-                if {$distance ne "DISTANCE" || $microns ne "MICRONS" || ![integers $units] || $units <= 0} {
-                    error "$where: cannot read UNITS: [join $words]"
-                }
-                set units [expr {double($units)}]
-                dict set def units $units
-                lappend found UNITS
-            }
-            DIEAREA {
-                set numbers [lsearch -all -inline -not -regexp [lrange $words 1 end] {^[()]$}]
-                if {[llength $numbers] < 4 || [llength $numbers] % 2 || ![integers {*}$numbers]} {
-                    error "$where: cannot read DIEAREA: [join $words]"
-                }
-                set xs [lmap {x y} $numbers {set x}]
-                set ys [lmap {x y} $numbers {set y}]
-                dict set def die [lmap value [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-                    [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {expr {$value / $units}}]
-            }
-            ROW {
-                set row [read_row $units $words]
-                if {$row eq ""} {
-                    error "$where: cannot read ROW: [join $words]"
-                }
-                dict lappend def rows $row
-                lappend found ROW
-            }
-            default {
-                if {$key in $sections} {
-                    set section $key
-                    set expected [lindex $words 1]
-                    if {$key eq "COMPONENTS" && ![integers $expected]} {
-                        error "$where: cannot read the count of COMPONENTS"
-                    }
-                    lappend found $key
-                }
-            }
-        }
+# The block at path, with errors that name it. An .odb's own database is
+# dropped once it is read.
+proc defcheck::load {path} {
+    set block [open_block $path]
+    set db [$block getDb]
+    set failed [catch {read_block $block} result]
+    if {$db ne [ord::get_db]} {
+        odb::dbDatabase_destroy $db
     }
-
-    if {$section ne ""} {
-        error "$path: $section has no END"
+    if {$failed} {
+        error "[kind $path] $path: $result"
     }
-    foreach key {UNITS ROW COMPONENTS SPECIALNETS} {
-        if {$key ni $found} {
-            error "$path: no $key"
-        }
-    }
-    return $def
+    return $result
 }
 
-proc defcheck::dbu {def value} {
-    expr {round($value * [dict get $def units])}
-}
-
-# Every component as {name master y start end} in database units
-proc defcheck::spans {def widths} {
-    set spans {}
-    foreach component [dict get $def components] {
-        dict with component {
-            if {![dict exists $widths $master]} {
-                error "component $name: master $master has no LEF"
-            }
-            if {$orient ni {N S FN FS}} {
-                error "component $name is rotated ($orient), so its width is not the LEF's"
-            }
-            set start [dbu $def $x]
-            lappend spans [list $name $master [dbu $def $y] $start \
-                [expr {$start + [dbu $def [dict get $widths $master]]}]]
-        }
-    }
-    return $spans
-}
-
-proc defcheck::vddl_reach {def widths} {
+proc defcheck::vddl_reach {layout} {
     variable rail_bottom
     variable rail_top
-    set units [dict get $def units]
-    set spans [spans $def $widths]
-    set stripes [lmap box [dict get $def vddl] {lmap value $box {dbu $def $value}}]
+    set units [dict get $layout units]
     set failures {}
-    foreach row [dict get $def rows] {
-        set name [dict get $row name]
-        set y [dbu $def [dict get $row y]]
-        set left [dbu $def [dict get $row x]]
-        set right [expr {$left + [dict get $row sites] * [dbu $def [dict get $row step]]}]
+    foreach row [dict get $layout rows] {
+        lassign $row name y left right
 
         # cells end to end
         set cells {}
-        foreach span $spans {
-            lassign $span cell - cell_y start end
+        foreach cell [dict get $layout cells] {
+            lassign $cell cell - cell_y start end
             if {$cell_y == $y && $end > $left && $start < $right} {
                 lappend cells [list $start $end $cell]
             }
@@ -375,10 +196,14 @@ proc defcheck::vddl_reach {def widths} {
         }
 
         # stripe over the rail
-        set bottom [expr {$y + [dbu $def $rail_bottom]}]
-        set top [expr {$y + [dbu $def $rail_top]}]
+        if {![dict get $layout vddl]} {
+            lappend failures [list $name "no special net VDDL"]
+            continue
+        }
+        set bottom [expr {$y + round($rail_bottom * $units)}]
+        set top [expr {$y + round($rail_top * $units)}]
         set reached 0
-        foreach box $stripes {
+        foreach box [dict get $layout stripes] {
             lassign $box x1 y1 x2 y2
             if {$x1 < $right && $x2 > $left && $y1 < $top && $y2 > $bottom} {
                 set reached 1
@@ -392,13 +217,12 @@ proc defcheck::vddl_reach {def widths} {
     return $failures
 }
 
-proc defcheck::tap_distance {def widths limit} {
+proc defcheck::tap_distance {layout limit} {
     variable tap
-    set units [dict get $def units]
-    set spans [spans $def $widths]
+    set units [dict get $layout units]
     set taps [dict create]
-    foreach span $spans {
-        lassign $span - master y start end
+    foreach cell [dict get $layout cells] {
+        lassign $cell - master y start end
         if {$master eq $tap} {
             dict lappend taps $y [list $start $end]
         }
@@ -410,8 +234,8 @@ proc defcheck::tap_distance {def widths limit} {
     set worst 0.0
     set worst_cell ""
     set far {}
-    foreach span $spans {
-        lassign $span name master y start end
+    foreach cell [dict get $layout cells] {
+        lassign $cell name master y start end
         if {$master eq $tap} {
             continue
         }
@@ -451,50 +275,79 @@ proc defcheck::tap_distance {def widths limit} {
     return [list $worst $worst_cell $far]
 }
 
-if {[info script] eq $::argv0} {
-    if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh block/def_checks.tcl DEF LEF..."
-        exit 1
+# Cells that are neither taps nor fill
+proc defcheck::logic {layout} {
+    variable tap
+    variable fill
+    set count 0
+    foreach cell [dict get $layout cells] {
+        set master [lindex $cell 1]
+        if {$master ne $tap && ![string match $fill $master]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Both checks on the block at path, as {status lines}
+proc defcheck::check {path {lefs {}}} {
+    variable limit
+    if {[catch {
+        if {[llength $lefs] > 0 && [kind $path] eq "ODB"} {
+            error "ODB $path holds its own LEFs, so it is read without LEFS"
+        }
+        read_lefs $lefs
+        load $path
+    } layout]} {
+        return [list 1 [list "vddl_reach    cannot run: $layout" "tap_distance  cannot run: $layout"]]
     }
     set status 0
-    if {[catch {
-        set widths [defcheck::lef_widths [lrange $argv 1 end]]
-        set def [defcheck::read_def [lindex $argv 0]]
-    } message]} {
-        puts "vddl_reach    cannot run: $message"
-        puts "tap_distance  cannot run: $message"
-        exit 1
-    }
+    set lines {}
 
     # VDDL rails
-    set rows [llength [dict get $def rows]]
-    if {[catch {defcheck::vddl_reach $def $widths} failures]} {
-        puts "vddl_reach    cannot run: $failures"
+    set rows [llength [dict get $layout rows]]
+    if {[catch {vddl_reach $layout} failures]} {
+        lappend lines "vddl_reach    cannot run: $failures"
         set status 1
     } elseif {[llength $failures] == 0} {
-        puts "vddl_reach    pass  $rows of $rows rows whole and reached by a stripe"
+        lappend lines "vddl_reach    pass  $rows of $rows rows whole and reached by a stripe"
     } else {
         set failing [llength [lsort -unique [lmap failure $failures {lindex $failure 0}]]]
-        puts "vddl_reach    FAIL  $failing of $rows rows broken or not reached, first [join [lindex $failures 0] {: }]"
+        lappend lines "vddl_reach    FAIL  $failing of $rows rows broken or not reached, first [join [lindex $failures 0] {: }]"
         set status 1
     }
 
     # tap distance
-    if {[catch {defcheck::tap_distance $def $widths $defcheck::limit} result]} {
-        puts "tap_distance  cannot run: $result"
+    if {[logic $layout] == 0} {
+        lappend lines "tap_distance  FAIL  no cell other than ts33_tap and fill in the block"
+        set status 1
+    } elseif {[catch {tap_distance $layout $limit} result]} {
+        lappend lines "tap_distance  cannot run: $result"
         set status 1
     } else {
         lassign $result worst cell far
         if {$worst != Inf} {
             set worst [format %.2f $worst]
         }
-        set figure "worst $worst um at $cell, limit $defcheck::limit um"
+        set figure "worst $worst um at $cell, limit $limit um"
         if {[llength $far] == 0} {
-            puts "tap_distance  pass  $figure"
+            lappend lines "tap_distance  pass  $figure"
         } else {
-            puts "tap_distance  FAIL  $figure, [llength $far] past it"
+            lappend lines "tap_distance  FAIL  $figure, [llength $far] past it"
             set status 1
         }
     }
+    return [list $status $lines]
+}
+
+# The tests source this file to run many blocks in one OpenROAD.
+if {![info exists defcheck::sourced]} {
+    if {![info exists env(BLOCK)]} {
+        puts stderr "usage: BLOCK=ODB, or BLOCK=DEF LEFS='TECH_LEF LEF...', openroad -exit -no_init -no_splash block/def_checks.tcl"
+        exit 1
+    }
+    set lefs [expr {[info exists env(LEFS)] ? $env(LEFS) : ""}]
+    lassign [defcheck::check $env(BLOCK) $lefs] status lines
+    puts [join $lines \n]
     exit $status
 }

@@ -54,21 +54,43 @@ Checks
 ------
 
 signoff's routed check compares every row cell in the block with its drawn layout and runs the kit's
-DRC and LVS on the merged GDS. Two checks of our own read the routed DEF, in ``block/def_checks.tcl``:
+DRC and LVS on the merged GDS. Two checks of our own, in ``block/def_checks.tcl``, read the routed
+block through OpenROAD's database: its rows, its instances with their masters, orientations and
+placement status, and the Metal2 boxes of the special net VDDL. The script runs in OpenROAD and takes
+the block from the environment, either the flow's database or the DEF with the LEFs it was built on::
+
+    BLOCK=build/block/ts33_block.odb openroad -exit -no_init -no_splash block/def_checks.tcl
+    BLOCK=build/block/ts33_block.def \
+        LEFS="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/ts33_site.lef $(ls build/lef/*.lef)" \
+        openroad -exit -no_init -no_splash block/def_checks.tcl
+
+It prints one line a check and exits 1 when a check fails or cannot run.
 
 ================  ==============================================================================
 check             passes when
 ================  ==============================================================================
 vddl_reach        every row is covered by placed cells from its first to its last site, with no
-                  gap or overlap, and a VDDL Metal2 stripe overlaps the row's rail
+                  gap or overlap, and a Metal2 wire of VDDL overlaps the row's rail, 3.56 to
+                  4.00 um above the row's origin
 tap_distance      every point of every placed cell other than ts33_tap lies within 18 um of a
-                  ts33_tap in its own row
+                  ts33_tap in its own row, and the block holds a cell other than taps and
+                  ts33_fill cells
 ================  ==============================================================================
 
-``tests/block.test`` runs both on the routed block and on small DEF cases in ``tests/cases``: a stripe
-that stops one row short, a row with a one-site gap, cells at 18.5 and 17.5 um from their tap, two cells
-at unequal distances in both orders, a cell between taps whose middle is farther than its edges, a row
-with no tap, a garbled COMPONENTS line, a master with no LEF and a missing DEF.
+Neither check runs on a block that OpenROAD refuses to read, such as a DEF with a syntax error, a
+master with no LEF, or a file cut short or without END DESIGN. Nor do they run when a component is
+unplaced or rotated, or a row is vertical or missing. OpenROAD takes a COMPONENTS count that differs
+from the components listed, and a DEF without UNITS, so the script checks these two itself.
+
+``tests/block.test`` runs both checks on the routed block, and on small DEF cases in ``tests/cases`` and
+variants of them: a stripe that stops one row short, a row with a one-site gap, two cells on the same
+sites, a block whose only special net is VDDH, a DEF without SPECIALNETS, cells at 18.5, 18.0 and 17.5
+um from their tap, two cells at unequal distances in both orders, a cell between taps whose middle is
+farther than its edges, a row with no tap, an empty block and a row of only taps and fill. The broken
+inputs are a garbled COMPONENTS line, a master with no LEF, a wrong COMPONENTS count, no UNITS, an
+unplaced and a rotated component, a ROW two sites high, a vertical ROW, no ROW, a DEF cut off inside
+COMPONENTS and one cut off after SPECIALNETS, a DEF without END DESIGN, and missing or garbled files.
+One OpenROAD reads every case, each into a chip of its own.
 
 Figures
 -------
