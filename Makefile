@@ -5,6 +5,7 @@ LOGIC := ts33_inv_1 ts33_inv_2 ts33_lsup_se_1 ts33_lsup_cc_1 ts33_isolo_1
 CORNERS := typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C
 TYPICAL := build/lib/ts33_typ_1p2V_3p3V_25C.lib
 JOBS ?= $(shell nproc)
+TOOLS := magic signoff ngspice openroad tclsh python3
 CHAR := char/char.tcl char/corners.tcl char/cells.tcl char/sim.tcl char/jobs.tcl char/liberty.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -19,7 +20,7 @@ define timed
 	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all layout extract characterise views views-update block tests datasheet test clean
+.PHONY: all layout extract characterise views views-update block tests datasheet test tools clean
 
 all: views block
 
@@ -34,18 +35,18 @@ build/gds/%.gds: layout/cells/%.tcl $(wildcard layout/lib/*.tcl) layout/build.tc
 extract: $(EXTRACTED)
 
 # one signoff run extracts every cell
-$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice) signoff/ts33.toml
+$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice) signoff/ts33.toml | tools
 	signoff extract signoff/ts33.toml $(CELLS)
 
 characterise: $(LIBS)
 
 # every job in its own folder, run in parallel, then one Liberty per corner
-$(LIBS) &: $(EXTRACTED) $(CHAR) signoff/ts33.limits.toml signoff/ts33.toml
+$(LIBS) &: $(EXTRACTED) $(CHAR) signoff/ts33.limits.toml signoff/ts33.toml | tools
 	tclsh char/char.tcl plan
 	$(MAKE) --no-print-directory -f build/char/jobs.mk -j$(JOBS) -k
 	tclsh char/char.tcl liberty $(CORNERS)
 
-build/verilog/%.v: verilog/%.v $(TYPICAL) char/specify.py
+build/verilog/%.v: verilog/%.v $(TYPICAL) char/specify.py | tools
 	@mkdir -p build/verilog
 	python3 char/specify.py $(TYPICAL) $< $@
 
@@ -54,12 +55,12 @@ views: $(GDS) $(LIBS) $(VERILOG)
 block: $(BLOCK) build/block/ts33_block.gds
 
 # the flow writes the DEF, the database and the netlist together
-$(BLOCK): block/flow.tcl block/ts33_block.v $(GDS) $(LIBS)
+$(BLOCK): block/flow.tcl block/ts33_block.v $(GDS) $(LIBS) | tools
 	@mkdir -p build/log
 	openroad -exit -no_init block/flow.tcl > build/log/block.log 2>&1 || { tail -30 build/log/block.log; exit 1; }
 	@test -s build/block/ts33_block.def || { echo "block: no DEF written"; exit 1; }
 
-build/block/ts33_block.gds: $(BLOCK) block/stream.py
+build/block/ts33_block.gds: $(BLOCK) block/stream.py | tools
 	python3 block/stream.py build/block/ts33_block.def build/gds $@
 
 # copy rebuilt views over the committed ones after a change
@@ -68,14 +69,14 @@ views-update: views
 	mkdir -p lib && cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
-tests:
+tests: tools
 	tclsh tests/all.tcl
 
 # run after make test, so that the bench figures are there
 datasheet:
 	python3 char/datasheet.py $$(git rev-parse --short HEAD) doc/datasheet.rst
 
-test:
+test: tools
 	$(call timed,layouts,$(MAKE) --no-print-directory -j$(JOBS) layout)
 	$(call timed,extraction,$(MAKE) --no-print-directory extract)
 	$(call timed,characterisation,$(MAKE) --no-print-directory characterise)
@@ -86,6 +87,14 @@ test:
 	$(call timed,tests on signoff's figures,tclsh tests/all.tcl $(patsubst tests/%,%,$(wildcard tests/signed/*.test)))
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# every tool and Python package that the build calls, so that a missing one is named
+tools:
+	@for tool in $(TOOLS); do \
+		command -v $$tool > /dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+	@python3 -c 'import liberty.parser, klayout.db' 2> /dev/null || \
+		{ echo "make: python3 cannot import liberty.parser and klayout.db (pip packages liberty-parser and klayout)" >&2; exit 1; }
 
 clean:
 	rm -rf build

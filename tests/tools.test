@@ -1,0 +1,40 @@
+# make tools: a missing tool is named before any build step runs
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set scratch [file join $root build test tools]
+
+# make tools with a PATH that holds only the named tools
+proc tools_with {name tools} {
+    set bin [file join $::scratch $name]
+    file delete -force $bin
+    file mkdir $bin
+    foreach tool [list make {*}$tools] {
+        set found [auto_execok $tool]
+        if {$found eq ""} {
+            error "$tool is not on this PATH"
+        }
+        # the real python, so that its packages come along without pyenv's shims
+        if {$tool eq "python3"} {
+            set found [exec python3 -c {import sys; print(sys.executable)}]
+        }
+        file link -symbolic [file join $bin $tool] [lindex $found 0]
+    }
+    set status [catch {exec env PATH=$bin make --no-print-directory -C $::root tools 2>@1} output]
+    return [list $status [lindex [split [string trim $output] \n] 0]]
+}
+
+test tools-all {every tool on PATH passes} -body {
+    lindex [tools_with all {magic signoff ngspice openroad tclsh python3}] 0
+} -result 0
+
+test tools-no-magic {a PATH without magic fails and names it} -body {
+    tools_with no_magic {tclsh python3}
+} -result {1 {make: magic is not on PATH}}
+
+test tools-no-signoff {a PATH without signoff fails and names it} -body {
+    tools_with no_signoff {magic ngspice openroad tclsh python3}
+} -result {1 {make: signoff is not on PATH}}
+
+cleanupTests
