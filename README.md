@@ -40,6 +40,7 @@ list, which `make test` prints at the end.
 | `make test` | builds, runs the own tests and `signoff run signoff/ts33.toml`, and prints `signoff/pending` |
 | `make views-update` | copies the rebuilt LEF, Liberty and Verilog over the committed ones |
 | `make datasheet` | writes `doc/datasheet.rst` from the Liberty files and signoff's bench figures, after `make test` |
+| `make tools` | stops with the name of any tool or Python package that the build needs and cannot find; every build step runs it first |
 
 `.ci/run` installs what the build needs, runs with an empty HOME and calls `make test`.
 
