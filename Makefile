@@ -21,15 +21,35 @@ endef
 
 .PHONY: all layout extract characterise views views-update block tests datasheet test clean
 
+# a recipe that fails leaves no target it has touched
+.DELETE_ON_ERROR:
+
 all: views block
 
 layout: $(GDS)
 
+# Magic exits 0 after an error in its script and may write a LEF elsewhere,
+# so the old views go first and the exit code, both views and the log must agree
 build/gds/%.gds: layout/cells/%.tcl $(wildcard layout/lib/*.tcl) layout/build.tcl
 	@mkdir -p build/log
-	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
-		> build/log/$*.magic.log 2>&1 < /dev/null
-	@test -s $@ && test -s build/lef/$*.lef || { tail -20 build/log/$*.magic.log; exit 1; }
+	@rm -f $@ build/lef/$*.lef
+	@test -f $(MAGICRC) || { echo "$*: no Magic setup $(MAGICRC), so PDK_ROOT is unset or wrong"; exit 1; }
+	@echo "CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl"
+	@CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
+		> build/log/$*.magic.log 2>&1 < /dev/null; status=$$?; \
+	errors=$$(grep -i -E 'error|unrecognized|unknown|cannot|can.t|couldn.t|could not|doesn.t exist|not found|no such|usage:|exactly one|invalid|illegal|fatal|abort' \
+		build/log/$*.magic.log); \
+	faults=; \
+	[ $$status -eq 0 ] || faults="$$faults, Magic exit $$status"; \
+	[ -z "$$errors" ] || faults="$$faults, an error in its log"; \
+	[ -s $@ ] || faults="$$faults, no GDS"; \
+	[ -s build/lef/$*.lef ] || faults="$$faults, no LEF"; \
+	if [ -n "$$faults" ]; then \
+		rm -f $@ build/lef/$*.lef; \
+		[ -z "$$errors" ] || printf '%s\n' "$$errors" | head -5; \
+		echo "$*: no views from layout/cells/$*.tcl ($${faults#, }), see build/log/$*.magic.log"; \
+		exit 1; \
+	fi
 
 extract: $(EXTRACTED)
 

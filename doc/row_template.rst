@@ -39,6 +39,12 @@ A Via1 landing on Metal1 is 0.29 by 0.21 um in the kit's technology LEF, so a pi
 at least x = 0.48 k - 0.145 to 0.48 k + 0.145. The y ranges keep a via clear of the Metal1 rails and of
 the VDDL rail.
 
+Nothing in a cell reaches past its box, x = 0 to the width and y = 0 to 7.56, except the VSS and VDDH
+rails, whose Metal1 (drawing, pin and text) reaches 0.22 um below and above it. The block takes the box
+from the LEF SIZE, so anything else outside it would overlap a neighbour unseen. The build reads every
+layer back from the GDS that Magic has written, because pSD, ThickGateOx, NWell and the pin and text
+shapes only appear there, and a cell with anything past its box is not built.
+
 Wells, implants and diffusion
 -----------------------------
 
