@@ -31,7 +31,7 @@ layout: $(GDS)
 
 # Magic exits 0 after an error in its script and may write a LEF elsewhere,
 # so the old views go first and the exit code, both views and the log must agree
-build/gds/%.gds: layout/cells/%.tcl $(wildcard layout/lib/*.tcl) layout/build.tcl
+build/gds/%.gds: layout/cells/%.tcl $(wildcard layout/lib/*.tcl) layout/build.tcl | tools
 	@mkdir -p build/log
 	@rm -f $@ build/lef/$*.lef
 	@test -f $(MAGICRC) || { echo "$*: no Magic setup $(MAGICRC), so PDK_ROOT is unset or wrong"; exit 1; }
