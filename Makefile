@@ -71,7 +71,7 @@ views-update: views
 tests:
 	tclsh tests/all.tcl
 
-# run after make test, so that the bench figures are there
+# run after make test, so that build/lib and the bench figures are there
 datasheet:
 	python3 char/datasheet.py $$(git rev-parse --short HEAD) doc/datasheet.rst
 

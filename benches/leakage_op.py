@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Liberty leakage per state against a plain ngspice .op set up from each state's `when` alone."""
 import argparse
+import math
 import os
 import re
 import shutil
@@ -8,13 +9,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "char"))
+from liberty_read import Library, LibertyError, number, state_when
+
 LIMIT_PCT = 5.0
 FLOOR_PW = 0.001
 FLOOR_MISS_PW = 0.05
-UNITS_PW = {"W": 1e12, "mW": 1e9, "uW": 1e6, "nW": 1e3, "pW": 1.0, "fW": 1e-3}
 FAILURE = re.compile(r"^\s*error|\serror[: ]|aborted|singular matrix|timestep too small|iteration limit|"
                      r"no such vector|not found|could not find|unable to open|unknown subckt|cannot open", re.I)
 
@@ -34,75 +35,37 @@ def text_of(value):
     return str(value).strip().strip('"').strip()
 
 
-def number(value, what):
-    try:
-        return float(text_of(value))
-    except ValueError:
-        raise BenchError(f"{what} is '{value}', not a number")
-
-
-def read_library(path):
-    text = read_text(path, "Liberty")
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise BenchError(f"{path} cannot be read as Liberty: {str(error).splitlines()[0] if str(error) else type(error).__name__}")
-    if getattr(library, "group_name", "") != "library":
-        raise BenchError(f"{path} holds no Liberty library group")
-    unit = library["leakage_power_unit"]
-    match = re.fullmatch(r"(\d+(?:\.\d*)?)\s*([munpf]?W)", text_of(unit)) if unit is not None else None
-    if not match:
-        raise BenchError(f"{path} gives no leakage_power_unit that can be read ('{unit}')")
-    return library, float(match[1]) * UNITS_PW[match[2]]
-
-
-def parse_when(when, inputs, cell):
-    levels = {}
-    for term in re.split(r"[&*]", when):
-        match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", term)
-        if not match:
-            raise BenchError(f"{cell}: cannot read the when '{when}': only pins and !pins joined by & are allowed")
-        pin = match[2]
-        if pin not in inputs:
-            raise BenchError(f"{cell}: the when '{when}' names {pin}, which is not an input")
-        if pin in levels:
-            raise BenchError(f"{cell}: the when '{when}' names {pin} twice")
-        levels[pin] = 0 if match[1] else 1
-    unset = [pin for pin in inputs if pin not in levels]
-    if unset:
-        raise BenchError(f"{cell}: the when '{when}' leaves {', '.join(unset)} unset")
-    return tuple((pin, levels[pin]) for pin in inputs)
-
-
 # Cells with their supplies, input supplies and leakage per state (pW, summed over supplies)
-def leakage_cells(library, scale):
+def leakage_cells(library):
+    logic = library.logic()
     found = {}
-    for cell in library.get_groups("cell"):
-        name = text_of(cell.args[0])
-        groups = [group for group in cell.get_groups("leakage_power") if group["when"] is not None]
-        if not groups:
+    for name, cell in library.cells.items():
+        if name not in logic:
+            if cell.get_groups("leakage_power"):
+                library.fail("has leakage_power groups but no output with a function", name)
             continue
         supplies, grounds = [], []
         for pin in cell.get_groups("pg_pin"):
-            kind = text_of(pin["pg_type"])
+            kind = library.one(pin, "pg_type", name)
+            if kind is None:
+                library.fail(f"pg_pin {text_of(pin.args[0])} has no pg_type", name)
+            kind = text_of(kind)
             (grounds if "ground" in kind else supplies).append(text_of(pin.args[0]))
+        directions = library.pins(name)
         inputs, others = {}, []
         for pin in cell.get_groups("pin"):
             pin_name = text_of(pin.args[0])
-            if text_of(pin["direction"]) == "input":
-                if pin["related_power_pin"] is None:
-                    raise BenchError(f"{name}: input {pin_name} has no related_power_pin")
-                inputs[pin_name] = text_of(pin["related_power_pin"])
+            if directions[pin_name] == "input":
+                supply = library.one(pin, "related_power_pin", name)
+                if supply is None:
+                    library.fail(f"input {pin_name} has no related_power_pin", name)
+                inputs[pin_name] = text_of(supply)
             else:
                 others.append(pin_name)
-        states = {}
-        for group in groups:
-            state = parse_when(text_of(group["when"]), list(inputs), name)
-            value = number(group["value"], f"{name} leakage when {text_of(group['when'])}") * scale
-            states[state] = states.get(state, 0.0) + value
+        states = {state: sum(values.values()) for state, values in library.leakage(name).items()}
         found[name] = dict(supplies=supplies, grounds=grounds, inputs=inputs, others=others, states=states)
     if not found:
-        raise BenchError("the Liberty has no cell with leakage_power groups that give a when")
+        library.fail("has no cell with an output that has a function")
     return found
 
 
@@ -130,10 +93,6 @@ def subckt_ports(path, seen=None):
 
 def state_code(state):
     return "_".join(f"{pin}{level}" for pin, level in state) or "none"
-
-
-def state_when(state):
-    return "&".join(pin if level else f"!{pin}" for pin, level in state)
 
 
 def deck_lines(name, cell, ports, state, volts, header, netlist):
@@ -202,15 +161,27 @@ def error_pct(simulated, liberty):
     difference = abs(simulated - liberty)
     # below 1 fW a ratio means nothing, so a miss of FLOOR_MISS_PW is scaled to the limit
     if abs(liberty) < FLOOR_PW:
-        return difference / FLOOR_MISS_PW * LIMIT_PCT
-    return difference / abs(liberty) * 100.0
+        error = difference / FLOOR_MISS_PW * LIMIT_PCT
+    else:
+        error = difference / abs(liberty) * 100.0
+    if not math.isfinite(error):
+        raise BenchError(f"the error of {simulated} pW against {liberty} pW is not a finite number")
+    return error
+
+
+def worst_errors(rows):
+    """{cell: greatest error} over (cell, error) rows."""
+    worst = {}
+    for name, error in rows:
+        worst[name] = error if name not in worst else max(worst[name], error)
+    return worst
 
 
 def bench(liberty, netlist, header, vdd, vddl, folder):
-    library, scale = read_library(liberty)
+    library = Library(liberty)
     for path, what in ((netlist, "netlist"), (header, "header")):
         read_text(path, what)
-    cells = leakage_cells(library, scale)
+    cells = leakage_cells(library)
     ports = subckt_ports(netlist)
     missing = [name for name in cells if name.lower() not in ports]
     if missing:
@@ -222,7 +193,7 @@ def bench(liberty, netlist, header, vdd, vddl, folder):
     volts = {"VDDH": vdd, "VDDL": vddl}
 
     rows = ["cell,when,liberty_pw,op_pw,error_pct"]
-    worst = {}
+    errors = []
     for name, cell in cells.items():
         unknown = [supply for supply in cell["supplies"] + list(cell["inputs"].values()) if supply not in volts]
         if unknown:
@@ -241,10 +212,11 @@ def bench(liberty, netlist, header, vdd, vddl, folder):
                     raise BenchError(f"ngspice gave no current for {supply} in {log}")
                 power -= number(current, f"the current of {supply} in {log}") * volts[supply] * 1e12
             error = error_pct(power, expected)
-            worst[name] = max(worst.get(name, 0.0), error)
+            errors.append((name, error))
             rows.append(f"{name},{state_when(state)},{expected:.6g},{power:.6g},{error:.4g}")
 
     (folder / "states.csv").write_text("\n".join(rows) + "\n")
+    worst = worst_errors(errors)
     print(f"worst_error_pct = {max(worst.values()):.4g}")
     for name, error in worst.items():
         print(f"{name}_error_pct = {error:.4g}")
@@ -277,7 +249,7 @@ def main():
     try:
         given = arguments()
         bench(given.liberty, given.netlist, given.header, given.vdd, given.vddl, given.folder)
-    except BenchError as error:
+    except (BenchError, LibertyError) as error:
         print(f"leakage_op: {error}", file=sys.stderr)
         return 1
     return 0

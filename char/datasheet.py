@@ -1,74 +1,84 @@
-"""Write doc/datasheet.rst from the Liberty files and signoff's bench figures.
+"""Write doc/datasheet.rst from a run's Liberty files and signoff's bench figures.
 
-python3 char/datasheet.py COMMIT OUT, after `make test`. Delays and energies are read at the
-second slew and the second load of each cell's grid. Every figure names the run that made it.
+python3 char/datasheet.py COMMIT OUT, in the top folder after `make test`, reads build/lib and
+signoff's values.csv under build. Delays and energies are read at the second slew and the second
+load of each cell's grid. Every figure names the run that made it.
 """
 import csv
-import os
 import sys
 
-from liberty.parser import parse_liberty
+from liberty_read import Library, LibertyError, number, state_when, write_atomic
 
 CORNERS = ["typ_1p2V_3p3V_25C", "slow_1p08V_3p0V_125C"]
 POINT = (1, 1)
+LIBERTY = "build/lib"
 VALUES = "build/signoff/ts33/spec/values.csv"
+COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
 def read_library(corner):
-    with open(f"lib/ts33_{corner}.lib") as handle:
-        return parse_liberty(handle.read())
+    library = Library(f"{LIBERTY}/ts33_{corner}.lib")
+    for attribute, expected in (("time_unit", "1ns"), ("capacitive_load_unit", "1,pf"), ("voltage_unit", "1V")):
+        library.unit(attribute, expected)
+    return library
 
 
-def cells(library):
-    return {cell.args[0].strip('"'): cell for cell in library.get_groups("cell")}
-
-
-def arcs(cell):
-    for pin in cell.get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            yield pin, timing
-
-
-def arc_figures(cell):
+def arc_figures(library, name):
     """(input, output, delay rise, delay fall, slew index, load index, energy) at POINT, in ns, pF, fJ."""
     rows = []
-    for pin, timing in arcs(cell):
-        related = str(timing["related_pin"]).strip('"')
-        rise = timing.get_group("cell_rise")
-        fall = timing.get_group("cell_fall")
-        slew = float(str(rise["index_1"]).strip('"').split(",")[POINT[0]])
-        load = float(str(rise["index_2"]).strip('"').split(",")[POINT[1]])
-        energy = 0.0
-        for power in pin.get_groups("internal_power"):
-            if str(power["related_pin"]).strip('"') == related:
-                energy = sum(float(power.get_group(kind).get_array("values")[POINT]) for kind in ("rise_power", "fall_power")) / 2
-        rows.append((related, pin.args[0].strip('"'), float(rise.get_array("values")[POINT]),
-                     float(fall.get_array("values")[POINT]), slew, load, energy * 1e3))
+    for arc in library.arcs(name, energy=True):
+        tables = dict(arc.tables, **arc.energies)
+        picked = ("cell_rise", "cell_fall", "rise_power", "fall_power")
+        what = f"{arc.related} to {arc.output}"
+        if any(len(tables[kind].index_1) <= POINT[0] or len(tables[kind].index_2) <= POINT[1] for kind in picked):
+            library.fail(f"{what} has a table with no point {POINT}", name)
+        slew, load = (tables["cell_rise"].index_1[POINT[0]], tables["cell_rise"].index_2[POINT[1]])
+        if any((tables[kind].index_1[POINT[0]], tables[kind].index_2[POINT[1]]) != (slew, load) for kind in picked):
+            library.fail(f"{what} has tables with different slews or loads at {POINT}", name)
+        rise, fall, rise_energy, fall_energy = (tables[kind].values[POINT[0]][POINT[1]] for kind in picked)
+        energy = (rise_energy + fall_energy) / 2
+        rows.append((arc.related, arc.output, rise, fall, slew, load, energy * 1e3))
     return rows
 
 
-def leakage(cell):
+def leakage(library, name):
     """{when: pW summed over supplies}."""
-    states = {}
-    for group in cell.get_groups("leakage_power"):
-        when = str(group["when"]).strip('"')
-        states[when] = states.get(when, 0.0) + float(group["value"])
-    return states
+    return {state_when(state): sum(supplies.values()) for state, supplies in library.leakage(name).items()}
 
 
 def extreme_states(states):
     """(worst state, best state) by total leakage; the worst is the greatest."""
     if not states:
-        raise SystemExit("datasheet: a cell has no leakage state")
+        raise LibertyError("a cell has no leakage state")
     ranked = sorted(states.items(), key=lambda item: item[1])
     return ranked[-1][0], ranked[0][0]
 
 
-def bench_values():
-    if not os.path.exists(VALUES):
-        raise SystemExit(f"datasheet: no {VALUES}; run make test first")
-    with open(VALUES) as handle:
-        return [row for row in csv.DictReader(handle) if row["netlist"] == "layout"]
+def bench_values(path):
+    """The layout rows of signoff's values.csv, every value a finite number."""
+    rows = []
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
+            if missing:
+                raise LibertyError(f"{path} has no column {', '.join(missing)}")
+            for row in reader:
+                line = reader.line_num
+                if None in row or None in row.values():
+                    raise LibertyError(f"{path} line {line} does not have the {len(reader.fieldnames)} fields of its header")
+                if not all(row[column].strip() for column in ("row", "where", "netlist")):
+                    raise LibertyError(f"{path} line {line} has an empty row, where or netlist")
+                row["value"] = number(row["value"], f"{path} line {line}: {row['row']} at {row['where']}")
+                rows.append(row)
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise LibertyError(f"cannot read {path}: {error}; run make test first")
+    if not rows:
+        raise LibertyError(f"{path} holds no rows")
+    layout = [row for row in rows if row["netlist"] == "layout"]
+    if not layout:
+        raise LibertyError(f"{path} holds no row for the layout netlist")
+    return layout
 
 
 def table(header, rows):
@@ -81,9 +91,17 @@ def table(header, rows):
 
 def main(commit, out):
     libraries = {corner: read_library(corner) for corner in CORNERS}
-    logic = [name for name, cell in cells(libraries[CORNERS[0]]).items() if list(arcs(cell))]
+    typical = libraries[CORNERS[0]]
+    logic = typical.logic()
+    if not logic:
+        typical.fail("holds no cell with an output that has a function")
+    for library in libraries.values():
+        if library.logic() != logic:
+            library.fail(f"its logic cells {', '.join(library.logic())} differ from {typical.path}'s {', '.join(logic)}")
+    figures = bench_values(VALUES)
+
     run = f"``make test`` at commit {commit}"
-    lines = [".. Generated by char/datasheet.py from lib/ and signoff's bench figures; do not edit.", "",
+    lines = [f".. Generated by char/datasheet.py from {LIBERTY}/ and {VALUES}; do not edit.", "",
              "Datasheet", "=========", "",
              f"Every figure here comes from {run}: Liberty from our own characteriser on the netlists that",
              "``signoff extract`` writes, and bench figures from ``signoff run signoff/ts33.toml`` on the same",
@@ -92,15 +110,15 @@ def main(commit, out):
              "rise_power and fall_power, which leave out the load's CV^2.", ""]
 
     lines += ["Area", "----", ""]
-    first = cells(libraries[CORNERS[0]])
-    lines += table(["cell", "area (um2)"], [(name, f"{float(first[name]['area']):.3f}") for name in sorted(first)])
+    areas = [(name, number(typical.one(typical.cell(name), "area", name), f"{typical.path}: {name}: area"))
+             for name in sorted(typical.cells)]
+    lines += table(["cell", "area (um2)"], [(name, f"{area:.3f}") for name, area in areas])
 
     lines += ["Delay and energy", "----------------", ""]
     rows = []
     for corner in CORNERS:
-        library = cells(libraries[corner])
         for name in logic:
-            for related, output, rise, fall, slew, load, energy in arc_figures(library[name]):
+            for related, output, rise, fall, slew, load, energy in arc_figures(libraries[corner], name):
                 rows.append((name, corner, f"{related} to {output}", f"{slew:g} ns, {load * 1e3:g} fF",
                              f"{rise * 1e3:.1f}", f"{fall * 1e3:.1f}", f"{energy:.2f}"))
     lines += table(["cell", "corner", "arc", "slew, load", "rise (ps)", "fall (ps)", "energy (fJ)"], rows)
@@ -110,31 +128,31 @@ def main(commit, out):
               "shifter's state with static current shows that current too.", ""]
     rows = []
     for corner in CORNERS:
-        library = cells(libraries[corner])
         for name in logic:
-            for when, watts in sorted(leakage(library[name]).items()):
+            for when, watts in sorted(leakage(libraries[corner], name).items()):
                 rows.append((name, corner, when, f"{watts:.4g}"))
     lines += table(["cell", "corner", "state", "leakage (pW)"], rows)
 
     rows = []
     for corner in CORNERS:
-        library = cells(libraries[corner])
         for name in logic:
-            states = leakage(library[name])
+            states = leakage(libraries[corner], name)
             worst, best = extreme_states(states)
             rows.append((name, corner, f"{worst} ({states[worst]:.4g} pW)", f"{best} ({states[best]:.4g} pW)"))
     lines += table(["cell", "corner", "worst state", "best state"], rows)
 
     lines += ["Bench figures", "-------------", "",
               "Each row of signoff's specification at each corner, on the extracted netlists.", ""]
-    rows = [(row["row"], row["where"], f"{float(row['value']):.4g}", row["unit"]) for row in bench_values()]
+    rows = [(row["row"], row["where"], f"{row['value']:.4g}", row["unit"]) for row in figures]
     lines += table(["row", "where", "value", "unit"], rows)
 
-    with open(out, "w") as handle:
-        handle.write("\n".join(lines))
+    write_atomic(out, "\n".join(lines))
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         raise SystemExit("usage: python3 char/datasheet.py COMMIT OUT")
-    main(*sys.argv[1:])
+    try:
+        main(*sys.argv[1:])
+    except LibertyError as error:
+        raise SystemExit(f"datasheet: {error}")

@@ -31,6 +31,7 @@ proc run_bench {name liberty {cells ""}} {
     }
     set status [catch {exec python3 $::bench --liberty $liberty --netlist $cells --header $::header \
         --vdd 3.3 --vddl 1.2 --folder [file join $::scratch $name] 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
     return [list $status $output]
 }
 
@@ -78,11 +79,18 @@ proc with_leakage {text cell groups} {
             "      related_pg_pin : $supply;" "      value : $value;" "    \}"
     }
     set pattern {(    leakage_power \(\) \{[^\}]*\}\n)+}
-    if {![regsub $pattern $old "[join $lines \n]\n" new]} {
+    # a when's & would stand for the match in regsub's replacement
+    if {![regsub $pattern $old [string map {\\ \\\\ & \\&} "[join $lines \n]\n"] new]} {
         error "no leakage_power group in $cell"
     }
     set start [string first $old $text]
     return [string replace $text $start [expr {$start + [string length $old] - 1}] $new]
+}
+
+# The library's head with one cell alone, so that a run takes two operating points
+proc single_cell {text cell} {
+    set head [string range $text 0 [string first "\n  cell (" $text]]
+    return "$head[string trimleft [cell_text $text $cell] \n]\}\n"
 }
 
 proc write_liberty {name text} {
@@ -154,6 +162,46 @@ foreach {order reverse} {file_order 0 reversed 1} {
     } -result 1
 }
 
+# One state off, first and second in the file's order; the worst must be found either way
+foreach {order when} {first !A second A} {
+    test off-$order "one state 20% high fails, the off state $order in the file" -body {
+        set groups [scaled [leakage_of $liberty_text ts33_inv_1] $when VDDH 1.2]
+        set path [write_liberty off_$order [single_cell [with_leakage $liberty_text ts33_inv_1 $groups] ts33_inv_1]]
+        set result [run_bench off_$order $path]
+        list [expr {[figure $result ts33_inv_1_error_pct] > 5}] [expr {[figure $result worst_error_pct] > 5}]
+    } -result {1 1}
+}
+
+proc bench_python {script} {
+    exec python3 -c "import sys; sys.path.insert(0, '[file join $::root benches]'); import leakage_op; $script" 2>@1
+}
+
+test worst-orders {a cell's worst error is its greatest, given in both orders} -body {
+    bench_python {print(leakage_op.worst_errors([("c", 1.5), ("c", 7.25)]),
+        leakage_op.worst_errors([("c", 7.25), ("c", 1.5)]))}
+} -result {{'c': 7.25} {'c': 7.25}}
+
+# Below FLOOR_PW (1 fW) a miss of FLOOR_MISS_PW (0.05 pW) is the limit; from 1 fW up the ratio is.
+# pairs: simulated and Liberty pW
+proc past_limit {pairs} {
+    set checks [lmap {simulated liberty} $pairs {
+        string cat "int(leakage_op.error_pct($simulated, $liberty) > leakage_op.LIMIT_PCT)"
+    }]
+    bench_python "print([join $checks ,])"
+}
+
+test floor-below {just below 1 fW, a miss of 0.049 pW passes and one of 0.051 pW fails} -body {
+    past_limit [list [expr {0.000999 + 0.049}] 0.000999 [expr {0.000999 + 0.051}] 0.000999]
+} -result {0 1}
+
+test floor-above {just above 1 fW, a miss of 0.049 pW fails and one of 4% passes} -body {
+    past_limit [list [expr {0.001001 + 0.049}] 0.001001 [expr {0.001001 * 1.04}] 0.001001]
+} -result {1 0}
+
+test current-nan {a current that ngspice gives as nan fails} -body {
+    bench_python {leakage_op.number("nan", "the current of VDDH")}
+} -returnCodes error -match glob -result {*the current of VDDH is nan, not a finite number*}
+
 # Stacked pair: the middle node of the off stack floats, which a transient reads far too high;
 # the characteriser's .op with .nodeset and leakage_op's plain .op must agree
 
@@ -206,6 +254,46 @@ test when-with-or {a when with | in it fails} -body {
     }]
     set path [write_liberty when_or [with_leakage $liberty_text ts33_inv_2 $groups]]
     run_bench when_or $path
-} -match glob -result {1 {leakage_op: ts33_inv_2: cannot read the when 'A|!A'*}}
+} -match glob -result {1 {leakage_op: *when_or.lib: ts33_inv_2: cannot read the when 'A|!A'*}}
+
+# Leakage values and states that must fail before any operating point
+
+foreach {name value} {nan nan inf inf negative_inf -inf} {
+    test value-$name "a leakage value of $value fails" -body {
+        set groups [lmap group [leakage_of $liberty_text ts33_inv_1] {
+            if {[lindex $group 0] eq "A" && [lindex $group 1] eq "VDDH"} {
+                lset group 2 $value
+            }
+            set group
+        }]
+        run_bench value_$name [write_liberty value_$name [with_leakage $liberty_text ts33_inv_1 $groups]]
+    } -match glob -result [list 1 "leakage_op: *value_$name.lib: ts33_inv_1: leakage when 'A' for VDDH is $value, not a finite number"]
+}
+
+test missing-state {a logic cell without one of its states fails} -body {
+    set groups [lmap group [leakage_of $liberty_text ts33_isolo_1] {
+        if {[lindex $group 0] eq "A&!ISO"} continue
+        set group
+    }]
+    run_bench missing_state [write_liberty missing_state [with_leakage $liberty_text ts33_isolo_1 $groups]]
+} -match glob -result {1 {leakage_op: *missing_state.lib: ts33_isolo_1: has no leakage_power group when 'A&!ISO'}}
+
+test missing-supply {a state without one supply's group fails} -body {
+    set groups [lmap group [leakage_of $liberty_text ts33_inv_1] {
+        if {[lrange $group 0 1] eq {A VDDL}} continue
+        set group
+    }]
+    run_bench missing_supply [write_liberty missing_supply [with_leakage $liberty_text ts33_inv_1 $groups]]
+} -match glob -result {1 {leakage_op: *missing_supply.lib: ts33_inv_1: leakage when 'A' is given for VDDH, other states for VDDH, VDDL}}
+
+test doubled-group {two groups for one state and supply fail} -body {
+    set groups [leakage_of $liberty_text ts33_inv_1]
+    lappend groups [lindex $groups end]
+    run_bench doubled_group [write_liberty doubled_group [with_leakage $liberty_text ts33_inv_1 $groups]]
+} -match glob -result {1 {leakage_op: *doubled_group.lib: ts33_inv_1: two leakage_power groups when 'A' for VDDL}}
+
+test no-groups {a logic cell with no leakage_power group fails} -body {
+    run_bench no_groups [write_liberty no_groups [with_leakage $liberty_text ts33_inv_2 {}]]
+} -match glob -result {1 {leakage_op: *no_groups.lib: ts33_inv_2: has no leakage_power group}}
 
 cleanupTests

@@ -1,7 +1,9 @@
 """Print what a Liberty file holds for one cell, as a Tcl dict, read with liberty-parser."""
 import sys
+from pathlib import Path
 
-from liberty.parser import parse_liberty
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "char"))
+from liberty_read import Library, LibertyError, DELAYS
 
 
 def tcl(value):
@@ -9,28 +11,31 @@ def tcl(value):
 
 
 def main(path, name):
-    with open(path) as handle:
-        library = parse_liberty(handle.read())
-    cells = [cell for cell in library.get_groups("cell") if cell.args[0].strip('"') == name]
-    if len(cells) != 1:
-        raise SystemExit(f"read_liberty: {len(cells)} cells named {name} in {path}")
-    cell = cells[0]
-    words = ["area", tcl(cell["area"]), "cell_leakage_power", tcl(cell["cell_leakage_power"])]
+    library = Library(path)
+    cell = library.cell(name)
+    words = ["area", tcl(library.one(cell, "area", name)),
+             "cell_leakage_power", tcl(library.one(cell, "cell_leakage_power", name))]
     leakage = []
     for group in cell.get_groups("leakage_power"):
-        leakage += [tcl(str(group["when"]).strip('"')), tcl(group["related_pg_pin"]), tcl(group["value"])]
+        leakage += [tcl(str(library.one(group, key, name)).strip('"')) for key in ("when", "related_pg_pin", "value")]
     words += ["leakage", tcl(" ".join(leakage))]
+    if name in library.logic():
+        library.leakage(name)
+        for arc in library.arcs(name):
+            for kind in DELAYS:
+                rows = " ".join(tcl(" ".join(str(value) for value in row)) for row in arc.tables[kind].values)
+                words += [f"{arc.output}/{kind}", tcl(rows)]
     pins = []
-    for pin in cell.get_groups("pin"):
-        pins += [pin.args[0].strip('"'), str(pin["direction"])]
-        for timing in pin.get_groups("timing"):
-            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                table = timing.get_group(kind).get_array("values")
-                rows = " ".join(tcl(" ".join(str(value) for value in row)) for row in table)
-                words += [f"{pin.args[0]}/{kind}", tcl(rows)]
+    for pin, direction in library.pins(name).items():
+        pins += [pin, direction]
     words += ["pins", tcl(" ".join(pins))]
     print(" ".join(words))
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: python3 tests/read_liberty.py LIBERTY CELL")
+    try:
+        main(*sys.argv[1:])
+    except LibertyError as error:
+        raise SystemExit(f"read_liberty: {error}")
