@@ -17,7 +17,8 @@ Flow
 #. ``make -f build/char/jobs.mk -j N`` runs the jobs, one ngspice process at a time per job with
    ``set num_threads=1``, so N jobs keep N cores busy. Each job writes its deck, its log and a
    ``result`` file in its own folder.
-#. ``tclsh char/char.tcl liberty`` reads every ``result`` and writes ``build/lib/ts33_CORNER.lib``.
+#. ``tclsh char/char.tcl liberty CORNER...``, with the Makefile's ``CORNERS``, reads every ``result`` and
+   writes ``build/lib/ts33_CORNER.lib``.
 
 A job is one cell, one corner and one measurement: an arc from one input in one side state (all 16
 grid points in one ngspice run), the capacitance of one input, or the leakage of one input state.
@@ -115,32 +116,69 @@ stops when:
 
 Each Liberty file is written under another name and renamed when it is whole.
 
+The readers of the Liberty files share ``char/liberty_read.py``, which reads them with liberty-parser.
+``char/specify.py``, ``char/datasheet.py`` and the bench ``leakage_op`` stop with one line naming the file
+and the cell when a file is missing or cannot be parsed, when a logic cell lacks exactly one timing arc
+for each input and output or one of its four tables, when a table's values are not finite or do not
+fill its index, or when a leakage state, a supply of a state or a value is missing or not finite.
+``specify.py`` also refuses a delay that is not above zero, because a Verilog path delay cannot carry
+it, and ``datasheet.py`` also refuses an arc without its ``internal_power`` and a ``values.csv`` that is
+missing, empty or garbled. The datasheet reads the Liberty files in ``build/lib``, which the run it
+names has built. Their output files are written whole or not at all.
+
 Tests
 -----
 
-``make tests`` runs ``tests/all.tcl``, which runs each tcltest file in its own ``tclsh``.
+``make tests`` runs ``tests/all.tcl``, which runs each tcltest file in its own ``tclsh``. A test that is
+listed in ``signoff/pending`` as ``tests:FILE:TEST`` and gives a wrong result is printed as a listed miss
+and does not fail the run. A listed test that raises an error, or that passes, fails it.
 
 =======================  ===================================================================
 file                     what it checks
 =======================  ===================================================================
 char.test                corner table (a missing corner, a missing ``vddl``, the kit ``nokit``,
                          a garbled value, a missing file), ngspice result lines (garbled,
-                         failed measurement, error line, missing, repeated), extracted
-                         netlists (missing, garbled, cut off), a run on an unknown model,
-                         the 10% settling limit on both sides, picks of the greatest value
-                         and of the worst state and slowest side state in both orders, and
-                         the sense of the inverter's arcs
+                         ``nan``, ``inf``, ``1e999``, hexadecimal, failed measurement, error
+                         line, a run stopped at its step limit, missing, repeated), extracted
+                         netlists (missing, garbled, cut off, no device), a run on an unknown
+                         model that must name it, ngspice off ``PATH``, the step limit at 2.8
+                         (ends) and 3.2 (stops) times the planned points, the 10% settling
+                         limit on both sides, capacitance that is infinite, NaN or zero, picks
+                         of the greatest value and of the worst state and slowest side state
+                         in both orders and with NaN in either place, and the inverter's sense
+liberty.test             delay and slew of one grid point from raw results: negative, zero,
+                         just inside and just past the edge's window, 20% and 80% crossings
+                         in the wrong order on either edge, an unsettled output; a job re-run
+                         on a netlist that now fails leaves no result; ``.DELETE_ON_ERROR`` in
+                         ``jobs.mk``; Liberty assembly from a copy of the built results (the
+                         same Liberty again, then a missing, empty, stale, one-supply,
+                         negative, NaN or zero-capacitance result, a short table, a partial
+                         cell list), the corners of the Makefile, the limits and the signoff
+                         configuration against each other, and a renamed corner
+specify.test             the Verilog models rebuilt from the typical Liberty, and a missing or
+                         doubled arc, a missing table, a negative, zero or NaN delay, an
+                         infinite slew, a 2 by 2 table under a 4 by 4 index, a short row,
+                         and a missing, cut off or garbled Liberty or model
 figures.test             both Liberty files read back with liberty-parser, area against the
                          LEF, cell_leakage_power against the worst state, and one grid point
                          of the arc job against a deck of our own within 1%
 input_capacitance.test   ts33_inv_1's input capacitance against a hand calculation within 20%
 leakage_op.test          the bench leakage_op on the typical Liberty, which sets every state of
                          every cell up from its ``when`` alone and compares a plain ``.op``
-                         within 5%, a state scaled by 1.055
-                         (fails) and 1.045 (passes), two states exchanged in either order
-                         (fails), a stacked pair of off devices against the characteriser,
-                         and missing or garbled inputs
-datasheet.test           the datasheet's worst and best leakage states, given in both orders
+                         within 5%, a state scaled by 1.055 (fails) and 1.045 (passes), two
+                         states exchanged in either order (fails), one state off listed first
+                         and second, the 1 fW floor just below and above, a stacked pair of
+                         off devices against the characteriser, NaN and infinite values and
+                         currents, a missing state or supply, a doubled group, a cell with no
+                         groups, and missing or garbled inputs
+datasheet.test           the datasheet's worst and best leakage states in both orders, a run
+                         on the built Liberty, and a missing arc, ``internal_power`` group or
+                         ``fall_power`` table, NaN energy, a cell missing at the slow corner,
+                         a missing, cut off or garbled Liberty, and a ``values.csv`` that is
+                         missing, empty, header-only, garbled, short of a column or a field,
+                         NaN, or without a layout row
+runner.test              ``tests/all.tcl`` on a sample file with one test of each outcome
+tools.test               ``make tools`` with every tool on ``PATH`` and with one missing
 =======================  ===================================================================
 
 The hand calculation takes each device's gate area and overlap from the kit's PSP parameters
