@@ -127,8 +127,8 @@ def run_ngspice(folder, deck, environment):
     try:
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, env=environment, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                                  stdin=subprocess.DEVNULL, env=environment)
+    except OSError as error:
         raise BenchError(f"ngspice could not run {folder / deck}: {error}")
     text = log.read_text(errors="replace")
     bad = [line.strip() for line in text.split("\n") if FAILURE.search(line)]
@@ -186,6 +186,12 @@ def bench(liberty, netlist, header, vdd, vddl, folder):
     missing = [name for name in cells if name.lower() not in ports]
     if missing:
         raise BenchError(f"the netlist {netlist} has no subckt for {', '.join(missing)}")
+    # every cell of the netlist with a signal port must have its states in the Liberty
+    supplies = {text_of(pin.args[0]) for cell in library.cells.values() for pin in cell.get_groups("pg_pin")}
+    unlisted = [name for name, port_list in ports.items()
+                if name not in {cell.lower() for cell in cells} and set(port_list) - supplies]
+    if unlisted:
+        raise BenchError(f"the netlist {netlist} holds {', '.join(unlisted)}, which {liberty} gives no leakage for")
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -120,7 +120,8 @@ The readers of the Liberty files share ``char/liberty_read.py``, which reads the
 ``char/specify.py``, ``char/datasheet.py`` and the bench ``leakage_op`` stop with one line naming the file
 and the cell when a file is missing or cannot be parsed, when a logic cell lacks exactly one timing arc
 for each input and output or one of its four tables, when a table's values are not finite or do not
-fill its index, or when a leakage state, a supply of a state or a value is missing or not finite.
+fill its index, or when a leakage state, a supply of a state or a value is missing or not finite. The bench ``leakage_op`` also stops when the netlist holds a cell
+with signal ports that the Liberty gives no leakage for.
 ``specify.py`` also refuses a delay that is not above zero, because a Verilog path delay cannot carry
 it, and ``datasheet.py`` also refuses an arc without its ``internal_power`` and a ``values.csv`` that is
 missing, empty or garbled. The datasheet reads the Liberty files in ``build/lib``, which the run it
@@ -170,7 +171,8 @@ leakage_op.test          the bench leakage_op on the typical Liberty, which sets
                          and second, the 1 fW floor just below and above, a stacked pair of
                          off devices against the characteriser, NaN and infinite values and
                          currents, a missing state or supply, a doubled group, a cell with no
-                         groups, and missing or garbled inputs
+                         groups, a cell of the netlist that the Liberty lacks, and missing or
+                         garbled inputs
 datasheet.test           the datasheet's worst and best leakage states in both orders, a run
                          on the built Liberty, and a missing arc, ``internal_power`` group or
                          ``fall_power`` table, NaN energy, a cell missing at the slow corner,

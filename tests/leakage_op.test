@@ -167,7 +167,7 @@ foreach {order when} {first !A second A} {
     test off-$order "one state 20% high fails, the off state $order in the file" -body {
         set groups [scaled [leakage_of $liberty_text ts33_inv_1] $when VDDH 1.2]
         set path [write_liberty off_$order [single_cell [with_leakage $liberty_text ts33_inv_1 $groups] ts33_inv_1]]
-        set result [run_bench off_$order $path]
+        set result [run_bench off_$order $path [file join $char::build extracted ts33_inv_1.spice]]
         list [expr {[figure $result ts33_inv_1_error_pct] > 5}] [expr {[figure $result worst_error_pct] > 5}]
     } -result {1 1}
 }
@@ -295,5 +295,12 @@ test doubled-group {two groups for one state and supply fail} -body {
 test no-groups {a logic cell with no leakage_power group fails} -body {
     run_bench no_groups [write_liberty no_groups [with_leakage $liberty_text ts33_inv_2 {}]]
 } -match glob -result {1 {leakage_op: *no_groups.lib: ts33_inv_2: has no leakage_power group}}
+
+test missing-cell {a cell of the netlist that the Liberty lacks fails} -body {
+    set start [string first "\n  cell (ts33_inv_2) \{\n" $liberty_text]
+    set end [string first "\n  \}\n" $liberty_text $start]
+    set text [string replace $liberty_text [expr {$start + 1}] [expr {$end + 4}] ""]
+    run_bench missing_cell [write_liberty missing_cell $text]
+} -match glob -result {1 {leakage_op: the netlist * holds ts33_inv_2, which *missing_cell.lib gives no leakage for}}
 
 cleanupTests
