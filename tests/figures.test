@@ -65,7 +65,7 @@ test sense-simulation {a rising A gives Liberty's falling Y, a falling A its ris
     set ramp [char::ramp 0.2]
     set log [own_deck sense_own $typical [list \
         "va A 0 pwl(0 0 2n 0 [expr {2 + $ramp}]n 3.3 10n 3.3 [expr {10 + $ramp}]n 0)" "cy Y 0 5f" \
-        .control "set num_threads=1" "tran 1p 20n" \
+        .control "set num_threads=1" {*}[char::tran_lines 1p 20n] \
         "meas tran a_rise trig v(A) val=1.65 rise=1 targ v(Y) val=1.65 fall=1" {echo "result a_rise $&a_rise"} \
         "meas tran a_fall trig v(A) val=1.65 fall=1 targ v(Y) val=1.65 rise=1" {echo "result a_fall $&a_fall"} \
         .endc]]

@@ -43,7 +43,7 @@ proc transfer {cell vddl} {
     set lines [list "* $cell DC transfer at VDDL $vddl" {*}[char::model_lines $::corner] \
         "vvddh VDDH 0 $vdd" "vvddl VDDL 0 $vddl" "vvss VSS 0 0" \
         "va A 0 pwl(0 0 100n 0 2.1u $vddl 3u $vddl)" {*}$nodesets \
-        {*}[dict get $netlist body] .control "set num_threads=1" "tran 1n 3u" \
+        {*}[dict get $netlist body] .control "set num_threads=1" {*}[char::tran_lines 1n 3u] \
         "meas tran x_low find v(X) at=90n" "meas tran x_high find v(X) at=3u" \
         "let low = x_low / $vdd" "let high = x_high / $vdd" \
         {echo "result low $&low"} {echo "result high $&high"} .endc .end]
