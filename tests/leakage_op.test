@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char char.tcl]
+source [file join $root tests liberty_edit.tcl]
 set bench [file join $root benches leakage_op.py]
 set typical [file join $char::build lib ts33_typ_1p2V_3p3V_25C.lib]
 set scratch [file join $root build test leakage_op]
@@ -297,10 +298,7 @@ test no-groups {a logic cell with no leakage_power group fails} -body {
 } -match glob -result {1 {leakage_op: *no_groups.lib: ts33_inv_2: has no leakage_power group}}
 
 test missing-cell {a cell of the netlist that the Liberty lacks fails} -body {
-    set start [string first "\n  cell (ts33_inv_2) \{\n" $liberty_text]
-    set end [string first "\n  \}\n" $liberty_text $start]
-    set text [string replace $liberty_text [expr {$start + 1}] [expr {$end + 4}] ""]
-    run_bench missing_cell [write_liberty missing_cell $text]
+    run_bench missing_cell [write_liberty missing_cell [without_cell $liberty_text ts33_inv_2]]
 } -match glob -result {1 {leakage_op: the netlist * holds ts33_inv_2, which *missing_cell.lib gives no leakage for}}
 
 cleanupTests
