@@ -30,8 +30,9 @@ all: views block
 layout: $(GDS)
 
 # Magic exits 0 after an error in its script and may write a LEF elsewhere,
-# so the old views go first and the exit code, both views and the log must agree
-build/gds/%.gds: layout/cells/%.tcl $(wildcard layout/lib/*.tcl) layout/build.tcl | tools
+# so the old views go first and the exit code, both views, the log and the
+# cell box of the written GDS must agree
+build/gds/%.gds: layout/cells/%.tcl $(wildcard layout/lib/*.tcl) layout/build.tcl layout/bounds.py | tools
 	@mkdir -p build/log
 	@rm -f $@ build/lef/$*.lef
 	@test -f $(MAGICRC) || { echo "$*: no Magic setup $(MAGICRC), so PDK_ROOT is unset or wrong"; exit 1; }
@@ -45,6 +46,9 @@ build/gds/%.gds: layout/cells/%.tcl $(wildcard layout/lib/*.tcl) layout/build.tc
 	[ -z "$$errors" ] || faults="$$faults, an error in its log"; \
 	[ -s $@ ] || faults="$$faults, no GDS"; \
 	[ -s build/lef/$*.lef ] || faults="$$faults, no LEF"; \
+	if [ -z "$$faults" ] && ! bounds=$$(python3 layout/bounds.py $@ build/lef/$*.lef 2>&1); then \
+		errors="$$bounds"; faults="$$faults, geometry outside the cell box"; \
+	fi; \
 	if [ -n "$$faults" ]; then \
 		rm -f $@ build/lef/$*.lef; \
 		[ -z "$$errors" ] || printf '%s\n' "$$errors" | head -5; \

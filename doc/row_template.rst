@@ -41,9 +41,10 @@ the VDDL rail.
 
 Nothing in a cell reaches past its box, x = 0 to the width and y = 0 to 7.56, except the VSS and VDDH
 rails, whose Metal1 (drawing, pin and text) reaches 0.22 um below and above it. The block takes the box
-from the LEF SIZE, so anything else outside it would overlap a neighbour unseen. The build reads every
-layer back from the GDS that Magic has written, because pSD, ThickGateOx, NWell and the pin and text
-shapes only appear there, and a cell with anything past its box is not built.
+from the LEF SIZE, so anything else outside it would overlap a neighbour unseen. After Magic has
+written a cell, ``layout/bounds.py`` reads every layer back from its GDS with KLayout and compares it
+with the LEF SIZE, because pSD, ThickGateOx, NWell and the pin and text shapes only appear in the GDS.
+A cell with anything past its box is not built.
 
 Wells, implants and diffusion
 -----------------------------

@@ -85,170 +85,153 @@ test island-right-past {an island 0.305 um from the right side is refused} -body
     island 5.0 7.375
 } -returnCodes error -result {LV island from 5.0 to 7.375 is nearer than 0.31 um to a side}
 
-# GDS of our own, in 1 nm units: boxes {layer datatype x1 y1 x2 y2} and
-# texts {layer datatype x y} in microns
+# Cells of our own written by KLayout, in 1 nm units: boxes {layer datatype x1 y1 x2 y2}
+# and texts {layer datatype x y} in microns, with the LEF SIZE of ts33_inv_1
 
-proc record {type datatype {data ""}} {
-    return [binary format Scc [expr {4 + [string length $data]}] $type $datatype]$data
+set writer {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("CELL")
+for shape in sys.argv[2:]:
+    words = shape.split()
+    layer = layout.layer(int(words[0]), int(words[1]))
+    values = [float(word) for word in words[2:]]
+    if len(values) == 2:
+        cell.shapes(layer).insert(db.DText("TX", db.DTrans(values[0], values[1])))
+    else:
+        cell.shapes(layer).insert(db.DBox(*values))
+layout.write(sys.argv[1])
 }
 
-proc element {shape} {
-    set layer [binary format S [lindex $shape 0]]
-    set purpose [binary format S [lindex $shape 1]]
-    set nm [lmap value [lrange $shape 2 end] {expr {round($value * 1000)}}]
-    if {[llength $nm] == 2} {
-        return [join [list [record 0x0C 0] [record 0x0D 2 $layer] [record 0x16 2 $purpose] \
-            [record 0x10 3 [binary format I* $nm]] [record 0x19 6 "TX"] [record 0x11 0]] ""]
-    }
-    lassign $nm x1 y1 x2 y2
-    set points [binary format I* [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]
-    return [join [list [record 0x08 0] [record 0x0D 2 $layer] [record 0x0E 2 $purpose] \
-        [record 0x10 3 $points] [record 0x11 0]] ""]
-}
-
-# The UNITS bytes are those that Magic writes (0.001 um and 1e-9 m)
-set units [binary format H* 3e4189374bc6a7f03944b82fa09b5a54]
-
-proc gds {name shapes {tail ""}} {
-    set data [record 0x00 2 [binary format S 600]][record 0x01 2 [binary format x24]]
-    append data [record 0x02 6 "CASE"] [record 0x03 5 $::units]
-    append data [record 0x05 2 [binary format x24]] [record 0x06 6 "CELL"]
-    foreach shape $shapes {
-        append data [element $shape]
-    }
-    if {$tail eq ""} {
-        set tail [record 0x07 0][record 0x04 0]
-    }
-    append data $tail
-    set path [file join $::scratch $name.gds]
-    set channel [open $path wb]
-    puts -nonewline $channel $data
+proc bounds {name shapes} {
+    set gds [file join $::scratch $name.gds]
+    set lef [file join $::scratch $name.lef]
+    exec python3 -c $::writer $gds {*}$shapes
+    set channel [open $lef w]
+    puts $channel "MACRO CELL\n  SIZE 1.920 BY 7.560 ;\nEND CELL"
     close $channel
-    return $path
+    return [check $gds $lef]
 }
 
-set names {1/0 Activ.drawing 8/0 Metal1.drawing 8/25 Metal1.text 14/0 pSD.drawing}
-
-# the four-site box of ts33_inv_1
-proc extents {name shapes} {
-    set ts33::width 1.92
-    ts33::check_extents [gds $name $shapes] $::names
+proc check {gds lef} {
+    set status [catch {exec python3 [file join $::root layout bounds.py] $gds $lef 2>@1} output]
+    return [list $status [lindex [split $output \n] 0]]
 }
 
 set rails {{8 0 0 -0.22 1.92 0.22} {8 0 0 7.34 1.92 7.78} {8 25 0.96 0}}
 
-test gds-real {Magic's UNITS bytes read as 0.001 and 1e-9} -body {
-    list [ts33::gds_real [string range $units 0 7]] [ts33::gds_real [string range $units 8 15]]
-} -result {0.001 1e-9}
+test bounds-inside {layers on the box and Metal1 rails half a rail past it pass} -body {
+    bounds inside [list {14 0 0 0 1.92 7.56} {*}$rails]
+} -result {0 {}}
 
-test extents-read {boxes merge per layer and datatype, texts count as points} -body {
-    lassign [ts33::gds_extents [gds read [list {14 0 0.5 1.0 0.9 2.0} {14 0 0.2 1.5 0.6 3.0} {8 25 0.96 0}]]] per_micron layers
-    list [format %.6f $per_micron] $layers
-} -result {1000.000000 {14/0 {200 1000 900 3000} 8/25 {960 0 960 0}}}
+test bounds-left {pSD 1 nm past the left side stops the cell} -body {
+    bounds left [list {14 0 -0.001 0 1.92 7.56} {*}$rails]
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: pSD.drawing 14/0 spans -0.001 0.000 1.920 7.560}}
 
-test extents-inside {layers on the box and Metal1 rails half a rail past it pass} -body {
-    extents inside [list {14 0 0 0 1.92 7.56} {*}$rails]
-} -result {}
+test bounds-right {pSD 1 nm past the right side stops the cell} -body {
+    bounds right [list {14 0 0 0 1.921 7.56} {*}$rails]
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: pSD.drawing 14/0 spans 0.000 0.000 1.921 7.560}}
 
-test extents-left {pSD 1 nm past the left side stops the cell} -body {
-    extents left [list {14 0 -0.001 0 1.92 7.56} {*}$rails]
-} -returnCodes error -result {left.gds reaches past the cell box 0 0 1.920 7.560: pSD.drawing 14/0 spans -0.001 0.000 1.920 7.560}
+test bounds-bottom {pSD 1 nm below the bottom edge stops the cell} -body {
+    bounds bottom [list {14 0 0 -0.001 1.92 7.56} {*}$rails]
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: pSD.drawing 14/0 spans 0.000 -0.001 1.920 7.560}}
 
-test extents-right {pSD 1 nm past the right side stops the cell} -body {
-    extents right [list {14 0 0 0 1.921 7.56} {*}$rails]
-} -returnCodes error -result {right.gds reaches past the cell box 0 0 1.920 7.560: pSD.drawing 14/0 spans 0.000 0.000 1.921 7.560}
+test bounds-top {pSD 1 nm above the top edge stops the cell} -body {
+    bounds top [list {14 0 0 0 1.92 7.561} {*}$rails]
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: pSD.drawing 14/0 spans 0.000 0.000 1.920 7.561}}
 
-test extents-bottom {pSD 1 nm below the bottom edge stops the cell} -body {
-    extents bottom [list {14 0 0 -0.001 1.92 7.56} {*}$rails]
-} -returnCodes error -result {bottom.gds reaches past the cell box 0 0 1.920 7.560: pSD.drawing 14/0 spans 0.000 -0.001 1.920 7.560}
+test bounds-rail-bottom {Metal1 1 nm below the VSS rail stops the cell} -body {
+    bounds rail_bottom [list {8 0 0.3 -0.221 0.6 0.5} {*}$rails]
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: Metal1.drawing 8/0 spans 0.000 -0.221 1.920 7.780}}
 
-test extents-top {pSD 1 nm above the top edge stops the cell} -body {
-    extents top [list {14 0 0 0 1.92 7.561} {*}$rails]
-} -returnCodes error -result {top.gds reaches past the cell box 0 0 1.920 7.560: pSD.drawing 14/0 spans 0.000 0.000 1.920 7.561}
+test bounds-rail-top {Metal1 1 nm above the VDDH rail stops the cell} -body {
+    bounds rail_top [list {*}$rails {8 0 0.3 7.0 0.6 7.781}]
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: Metal1.drawing 8/0 spans 0.000 -0.220 1.920 7.781}}
 
-test extents-rail-bottom {Metal1 1 nm below the VSS rail stops the cell} -body {
-    extents rail_bottom [list {8 0 0.3 -0.221 0.6 0.5} {*}$rails]
-} -returnCodes error -result {rail_bottom.gds reaches past the cell box 0 0 1.920 7.560: Metal1.drawing 8/0 spans 0.000 -0.221 1.920 7.780}
+test bounds-rail-side {a Metal1 rail 1 nm past the right side stops the cell} -body {
+    bounds rail_side {{8 0 0 -0.22 1.921 0.22}}
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: Metal1.drawing 8/0 spans 0.000 -0.220 1.921 0.220}}
 
-test extents-rail-top {Metal1 1 nm above the VDDH rail stops the cell} -body {
-    extents rail_top [list {*}$rails {8 0 0.3 7.0 0.6 7.781}]
-} -returnCodes error -result {rail_top.gds reaches past the cell box 0 0 1.920 7.560: Metal1.drawing 8/0 spans 0.000 -0.220 1.920 7.781}
+test bounds-pin-reach {a Metal1 pin may reach half a rail past the edges like the rails} -body {
+    bounds pin_reach {{8 2 0 -0.22 1.92 7.78}}
+} -result {0 {}}
 
-test extents-rail-side {a Metal1 rail 1 nm past the right side stops the cell} -body {
-    extents rail_side {{8 0 0 -0.22 1.921 0.22}}
-} -returnCodes error -result {rail_side.gds reaches past the cell box 0 0 1.920 7.560: Metal1.drawing 8/0 spans 0.000 -0.220 1.921 0.220}
+test bounds-other-reach {no layer but Metal1 reaches past the top edge} -body {
+    bounds other_reach {{10 0 0 7.34 1.92 7.78}}
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: Metal2.drawing 10/0 spans 0.000 7.340 1.920 7.780}}
 
-test extents-text {a Metal1 text 1 nm past the right side stops the cell} -body {
-    extents text {{8 25 1.921 0}}
-} -returnCodes error -result {text.gds reaches past the cell box 0 0 1.920 7.560: Metal1.text 8/25 spans 1.921 0.000 1.921 0.000}
+test bounds-text {a Metal1 text 1 nm past the right side stops the cell} -body {
+    bounds text {{8 25 1.921 0}}
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: Metal1.text 8/25 spans 1.921 0.000 1.921 0.000}}
 
-test extents-outside-first {a box past the side is found when it comes first on its layer} -body {
-    extents outside_first {{1 0 1.5 0.6 2.0 1.6} {1 0 0.5 0.6 1.0 1.6}}
-} -returnCodes error -result {outside_first.gds reaches past the cell box 0 0 1.920 7.560: Activ.drawing 1/0 spans 0.500 0.600 2.000 1.600}
+test bounds-outside-first {a box past the side is found when it comes first on its layer} -body {
+    bounds outside_first {{1 0 1.5 0.6 2.0 1.6} {1 0 0.5 0.6 1.0 1.6}}
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: Activ.drawing 1/0 spans 0.500 0.600 2.000 1.600}}
 
-test extents-outside-second {a box past the side is found when it comes second on its layer} -body {
-    extents outside_second {{1 0 0.5 0.6 1.0 1.6} {1 0 1.5 0.6 2.0 1.6}}
-} -returnCodes error -result {outside_second.gds reaches past the cell box 0 0 1.920 7.560: Activ.drawing 1/0 spans 0.500 0.600 2.000 1.600}
+test bounds-outside-second {a box past the side is found when it comes second on its layer} -body {
+    bounds outside_second {{1 0 0.5 0.6 1.0 1.6} {1 0 1.5 0.6 2.0 1.6}}
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: Activ.drawing 1/0 spans 0.500 0.600 2.000 1.600}}
 
-test extents-layers {every layer past the box is named, in the order of the file} -body {
-    extents layers {{14 0 0 4.0 1.95 7.0} {1 0 -0.1 0.6 1.0 1.6}}
-} -returnCodes error -result {layers.gds reaches past the cell box 0 0 1.920 7.560: pSD.drawing 14/0 spans 0.000 4.000 1.950 7.000; Activ.drawing 1/0 spans -0.100 0.600 1.000 1.600}
+test bounds-layers {every layer past the box is named} -body {
+    bounds layers {{14 0 0 4.0 1.95 7.0} {1 0 -0.1 0.6 1.0 1.6}}
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: pSD.drawing 14/0 spans 0.000 4.000 1.950 7.000; Activ.drawing 1/0 spans -0.100 0.600 1.000 1.600}}
 
-test extents-unnamed {a layer with no name is given by its numbers} -body {
-    extents unnamed {{99 3 0 0 2.0 1.0}}
-} -returnCodes error -result {unnamed.gds reaches past the cell box 0 0 1.920 7.560: layer 99/3 spans 0.000 0.000 2.000 1.000}
+test bounds-unnamed {a layer that the kit does not name is given by its numbers} -body {
+    bounds unnamed {{99 3 0 0 2.0 1.0}}
+} -result {1 {bounds: CELL reaches past its box 0 0 1.920 7.560: layer 99/3 spans 0.000 0.000 2.000 1.000}}
 
-test extents-missing {a GDS that is not there stops the check} -body {
-    ts33::check_extents [file join $scratch absent.gds] $names
-} -returnCodes error -match glob -result {couldn't open "*absent.gds": no such file or directory}
+test bounds-missing-gds {a GDS that is not there stops the check} -body {
+    check [file join $scratch absent.gds] [file join $scratch inside.lef]
+} -match glob -result {1 {bounds: cannot read the GDS *absent.gds*}}
 
-test extents-truncated {a GDS cut short stops the check} -body {
-    set path [gds truncated {{14 0 0 0 1.0 1.0}}]
-    set channel [open $path rb]
+test bounds-garbled-gds {a file that is not GDS stops the check} -body {
+    check [file join $scratch inside.lef] [file join $scratch inside.lef]
+} -match glob -result {1 {bounds: *inside.lef is not a GDS file}}
+
+test bounds-truncated-gds {a GDS cut short stops the check} -body {
+    set channel [open [file join $scratch inside.gds] rb]
     set data [read $channel]
     close $channel
+    set path [file join $scratch truncated.gds]
     set channel [open $path wb]
-    puts -nonewline $channel [string range $data 0 end-20]
+    puts -nonewline $channel [string range $data 0 end-40]
     close $channel
-    ts33::check_extents $path $names
-} -returnCodes error -match glob -result {*truncated.gds has a record of 44 bytes at byte *}
+    check $path [file join $scratch inside.lef]
+} -match glob -result {1 {bounds: cannot read the GDS *truncated.gds*}}
 
-test extents-no-endlib {a GDS without ENDLIB stops the check} -body {
-    ts33::check_extents [gds no_endlib {{14 0 0 0 1.0 1.0}} [record 0x07 0]] $names
-} -returnCodes error -match glob -result {*no_endlib.gds ends at byte * without ENDLIB}
+test bounds-missing-lef {a LEF that is not there stops the check} -body {
+    check [file join $scratch inside.gds] [file join $scratch absent.lef]
+} -match glob -result {1 {bounds: cannot read the LEF *absent.lef*}}
 
-test extents-empty-record {a record of no length stops the check} -body {
-    ts33::check_extents [gds empty_record {} [binary format Scc 0 0 0]] $names
-} -returnCodes error -match glob -result {*empty_record.gds has a record of 0 bytes at byte *}
-
-test extents-reference {a placed cell stops the check, which reads flat cells only} -body {
-    ts33::check_extents [gds reference {} [record 0x0A 0][record 0x12 6 "SUB0"][record 0x10 3 [binary format I2 {0 0}]][record 0x11 0][record 0x07 0][record 0x04 0]] $names
-} -returnCodes error -match glob -result {*reference.gds holds a SREF, which the check does not read}
-
-test extents-path {a path stops the check} -body {
-    ts33::check_extents [gds path {} [record 0x09 0][record 0x04 0]] $names
-} -returnCodes error -match glob -result {*path.gds holds a PATH, which the check does not read}
-
-test extents-no-layer {an element without a layer stops the check} -body {
-    ts33::check_extents [gds no_layer {} [record 0x08 0][record 0x0E 2 [binary format S 0]][record 0x10 3 [binary format I4 {0 0 1 1}]][record 0x11 0][record 0x04 0]] $names
-} -returnCodes error -match glob -result {*no_layer.gds has an element without UNITS, layer, datatype or points before byte *}
-
-test names-kit {the kit's layer file names the layers of a cell} -body {
-    set kit [ts33::layer_names [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]]
-    lmap key {1/0 8/0 8/2 8/25 14/0 31/0 44/0 189/4} {dict get $kit $key}
-} -result {Activ.drawing Metal1.drawing Metal1.pin Metal1.text pSD.drawing NWell.drawing ThickGateOx.drawing prBoundary.boundary}
-
-test names-missing {a layer file that is not there stops the build} -body {
-    ts33::layer_names [file join $scratch absent.lyp]
-} -returnCodes error -match glob -result {couldn't open "*absent.lyp": no such file or directory}
-
-test names-garbled {a layer file that names no layer stops the build} -body {
-    set path [file join $scratch garbled.lyp]
+test bounds-no-size {a LEF without the cell's SIZE stops the check} -body {
+    set path [file join $scratch no_size.lef]
     set channel [open $path w]
-    puts $channel "<layer-properties><properties><name>Metal1</name></properties>"
+    puts $channel "MACRO OTHER\n  SIZE 1.920 BY 7.560 ;\nEND OTHER"
     close $channel
-    ts33::layer_names $path
-} -returnCodes error -match glob -result {*garbled.lyp names no layers}
+    check [file join $scratch inside.gds] $path
+} -match glob -result {1 {bounds: *no_size.lef gives no SIZE for CELL}}
+
+test bounds-no-layer-names {without the kit's layer file the check stops} -body {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join $scratch absent]
+    set result [check [file join $scratch inside.gds] [file join $scratch inside.lef]]
+    set env(PDK_ROOT) $saved
+    set result
+} -match glob -result {1 {bounds: cannot read the layer properties *sg13g2.lyp*}}
+
+test bounds-built-cells {every built cell lies inside its LEF box} -body {
+    set faults {}
+    foreach path [lsort [glob [file join $root build gds ts33_*.gds]]] {
+        set cell [file rootname [file tail $path]]
+        lassign [check $path [file join $root build lef $cell.lef]] status line
+        if {$status} {
+            lappend faults $line
+        }
+    }
+    set faults
+} -result {}
 
 # The layout rule in a copy of the Makefile and layout/, with a bad input
 # patched in and views of an earlier build left in place, as after an edit
@@ -312,8 +295,8 @@ test rule-outside {a device past the cell's side stops the build, naming the cel
     set folder [copy outside layout_outside]
     plant $folder ts33_inv_1
     build $folder ts33_inv_1
-} -result {1 {} {layout error in ts33_inv_1: ts33_inv_1.gds reaches past the cell box 0 0 1.920 7.560: Activ.drawing 1/0 spans 0.485 0.600 5.565 6.820; GatPoly.drawing 5/0 spans 0.330 0.420 5.225 7.000; ThickGateOx.drawing 44/0 spans 0.000 0.000 5.835 7.560; Cont.drawing 6/0 spans 0.400 0.680 5.495 6.750; Metal1.drawing 8/0 spans 0.000 -0.220 5.545 7.780
-ts33_inv_1: no views from layout/cells/ts33_inv_1.tcl (Magic exit 1, an error in its log, no GDS, no LEF), see build/log/ts33_inv_1.magic.log}}
+} -result {1 {} {bounds: ts33_inv_1 reaches past its box 0 0 1.920 7.560: Activ.drawing 1/0 spans 0.485 0.600 5.565 6.820; GatPoly.drawing 5/0 spans 0.330 0.420 5.225 7.000; ThickGateOx.drawing 44/0 spans 0.000 0.000 5.835 7.560; Cont.drawing 6/0 spans 0.400 0.680 5.495 6.750; Metal1.drawing 8/0 spans 0.000 -0.220 5.545 7.780
+ts33_inv_1: no views from layout/cells/ts33_inv_1.tcl (geometry outside the cell box), see build/log/ts33_inv_1.magic.log}}
 
 test rule-window {an LV window past its limit stops the build of the cell} -body {
     set folder [copy window layout_window_past]

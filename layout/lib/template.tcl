@@ -19,8 +19,6 @@ namespace eval ts33 {
     variable window_least 0.86
     variable window_edge 0.86
     variable window_side 0.43
-    # Metal1 in GDS
-    variable rail_layer 8
 }
 
 # microns to Magic internal units (5 nm)
@@ -236,143 +234,10 @@ proc ts33::seal {{class CORE}} {
     }
 }
 
-# Layer names by GDS layer and datatype, from a KLayout layer properties file
-proc ts33::layer_names {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set names [dict create]
-    foreach {whole name layer purpose} [regexp -all -inline \
-            {<name>([^<]+)</name>\s*<source>(\d+)/(\d+)[^<]*</source>} $text] {
-        dict set names $layer/$purpose $name
-    }
-    if {[dict size $names] == 0} {
-        error "$path names no layers"
-    }
-    return $names
-}
-
-# An 8-byte GDS real: sign, excess-64 exponent of 16, 56-bit fraction
-proc ts33::gds_real {bytes} {
-    binary scan $bytes "cu @0 Wu" head bits
-    set fraction [expr {($bits & 0xFFFFFFFFFFFFFF) / 72057594037927936.0}]
-    set value [expr {$fraction * pow(16, ($head & 0x7F) - 64)}]
-    return [expr {$head & 0x80 ? -$value : $value}]
-}
-
-# Database units per micron and the bounding box of every layer/datatype
-# (in database units) of a flat GDS file
-proc ts33::gds_extents {path} {
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
-
-    set per_micron ""
-    set layers [dict create]
-    set kind ""
-    set end [string length $data]
-    set position 0
-    while {true} {
-        if {$position + 4 > $end} {
-            error "$path ends at byte $end without ENDLIB"
-        }
-        binary scan $data @${position}Sucu length type
-        if {$length < 4 || $length % 2 != 0 || $position + $length > $end} {
-            error "$path has a record of $length bytes at byte $position"
-        }
-        set body [string range $data $position+4 [expr {$position + $length - 1}]]
-        incr position $length
-        switch -- $type {
-            3 {
-                if {[string length $body] != 16 || [set metres [gds_real [string range $body 8 15]]] <= 0} {
-                    error "$path has a bad UNITS record"
-                }
-                set per_micron [expr {1e-6 / $metres}]
-            }
-            4 {
-                break
-            }
-            8 - 12 - 45 {
-                set kind $type
-                set layer ""
-                set purpose ""
-                set points {}
-            }
-            9 - 10 - 11 - 21 {
-                set element [dict get {9 PATH 10 SREF 11 AREF 21 NODE} $type]
-                error "$path holds a $element, which the check does not read"
-            }
-            13 {
-                binary scan $body S layer
-            }
-            14 - 22 - 46 {
-                binary scan $body S purpose
-            }
-            16 {
-                binary scan $body I* points
-            }
-            17 {
-                if {$kind eq "" || $layer eq "" || $purpose eq "" || $per_micron eq ""
-                        || [llength $points] < 2 || [llength $points] % 2 != 0} {
-                    error "$path has an element without UNITS, layer, datatype or points before byte $position"
-                }
-                set xs [lmap {x y} $points {set x}]
-                set ys [lmap {x y} $points {set y}]
-                set key $layer/$purpose
-                if {[dict exists $layers $key]} {
-                    lassign [dict get $layers $key] x1 y1 x2 y2
-                    lappend xs $x1 $x2
-                    lappend ys $y1 $y2
-                }
-                dict set layers $key [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-                    [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-                set kind ""
-            }
-        }
-    }
-    return [list $per_micron $layers]
-}
-
-# Nothing may reach past the cell box, except the Metal1 rails by half a
-# rail at the top and bottom
-proc ts33::check_extents {path names} {
-    variable width
-    variable height
-    variable rail_width
-    variable rail_layer
-
-    lassign [gds_extents $path] per_micron layers
-    set right [expr {round($width * $per_micron)}]
-    set top [expr {round($height * $per_micron)}]
-    set overhang [expr {round($rail_width / 2.0 * $per_micron)}]
-    set faults {}
-    dict for {key box} $layers {
-        lassign $box x1 y1 x2 y2
-        set reach [expr {[lindex [split $key /] 0] == $rail_layer ? $overhang : 0}]
-        if {$x1 < 0 || $y1 < -$reach || $x2 > $right || $y2 > $top + $reach} {
-            set name [expr {[dict exists $names $key] ? [dict get $names $key] : "layer"}]
-            set microns [lmap value $box {format %.3f [expr {$value / $per_micron}]}]
-            lappend faults "$name $key spans $microns"
-        }
-    }
-    if {[llength $faults] > 0} {
-        error "[file tail $path] reaches past the cell box 0 0 [format %.3f $width] [format %.3f $height]:\
-            [join $faults {; }]"
-    }
-}
-
-# The GDS is checked as written, because Magic grows pSD, ThickGateOx and
-# the pin and text layers only then
 proc ts33::write_views {gds_dir lef_dir} {
     variable cell
     file mkdir $gds_dir $lef_dir
-    set names [layer_names [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]]
     load $cell
-    set gds [file join $gds_dir $cell.gds]
-    gds write $gds
-    if {[catch {check_extents $gds $names} message]} {
-        file delete $gds
-        return -code error $message
-    }
+    gds write [file join $gds_dir $cell.gds]
     lef write [file join $lef_dir $cell.lef]
 }
