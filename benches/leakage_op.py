@@ -35,7 +35,7 @@ def text_of(value):
     return str(value).strip().strip('"').strip()
 
 
-# Cells with their supplies, input supplies and leakage per state (pW, summed over supplies)
+# Cells with their supplies, input supplies and leakage per state (pW, the total over supplies)
 def leakage_cells(library):
     logic = library.logic()
     found = {}
@@ -62,7 +62,7 @@ def leakage_cells(library):
                 inputs[pin_name] = text_of(supply)
             else:
                 others.append(pin_name)
-        states = {state: sum(values.values()) for state, values in library.leakage(name).items()}
+        states = library.leakage(name)
         found[name] = dict(supplies=supplies, grounds=grounds, inputs=inputs, others=others, states=states)
     if not found:
         library.fail("has no cell with an output that has a function")

@@ -14,10 +14,11 @@ proc char::family {name slews loads {settle 5.0}} {
 
 # cell NAME key value ...: ports in schematic order, inputs with their supply,
 # outputs with their function (a Tcl expression over the inputs) and family; a
-# shifter gives its data inputs and the VDDL and VDDH ranges it is built for
+# shifter gives its data inputs and the VDDL and VDDH ranges it is built for, and an
+# isolation cell its data and enable pins
 proc char::cell {name args} {
     variable cells
-    set defaults {inputs {} outputs {} family "" supplies {VDDH VDDL} ground VSS logic 1 shifter {}}
+    set defaults {inputs {} outputs {} family "" supplies {VDDH VDDL} ground VSS logic 1 shifter {} isolation {}}
     dict set cells $name [dict merge $defaults $args]
 }
 
@@ -63,7 +64,8 @@ char::cell ts33_isolo_1 \
     outputs {X {A && !ISO}} \
     liberty_function {X "A&!ISO"} \
     family lsup \
-    shifter {data A enable ISO input_range {0.95 1.32} output_range {3.0 3.6}}
+    shifter {data A enable ISO input_range {0.95 1.32} output_range {3.0 3.6}} \
+    isolation {data A enable ISO}
 
 char::cell ts33_tap \
     ports {VDDH VDDL VSS} \

@@ -42,8 +42,8 @@ def arc_figures(library, name):
 
 
 def leakage(library, name):
-    """{when: pW summed over supplies}."""
-    return {state_when(state): sum(supplies.values()) for state, supplies in library.leakage(name).items()}
+    """{when: pW, the total over supplies}."""
+    return {state_when(state): watts for state, watts in library.leakage(name).items()}
 
 
 def extreme_states(states):

@@ -238,11 +238,24 @@ proc char::check_figures {cell corner figures} {
     }
 }
 
+# A cell with an input in the VDDL domain. Synthesis must never map 3.3 V logic onto
+# it, so it is dont_use and placed by name.
+proc char::low_side {cell} {
+    foreach {pin supply} [dict get [cell_info $cell] inputs] {
+        if {$supply eq "VDDL"} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc char::cell_lines {cell figures} {
     set info [cell_info $cell]
     set lines [list "  cell ($cell) \{" "    area : [dict get $figures area];"]
     if {![dict get $info logic]} {
         lappend lines "    dont_use : true;" "    dont_touch : true;"
+    } elseif {[low_side $cell]} {
+        lappend lines "    dont_use : true;"
     }
     foreach supply [dict get $info supplies] {
         lappend lines "    pg_pin ($supply) \{" "      pg_type : primary_power;" "      voltage_name : $supply;" "    \}"
@@ -262,17 +275,25 @@ proc char::cell_lines {cell figures} {
             "    input_voltage_range ([join [dict get $shifter input_range] {, }]);" \
             "    output_voltage_range ([join [dict get $shifter output_range] {, }]);"
     }
+    set isolation [dict get $info isolation]
+    if {[dict size $isolation] > 0} {
+        lappend lines "    is_isolation_cell : true;"
+    }
 
+    # One group per state with the total over every supply. OpenSTA weighs cell_leakage_power
+    # by the probability left over from groups of nonzero value, so groups per supply pin, some
+    # of them zero, made report_power add the worst state on top of the state set by duty.
     set states [dict get $figures leakage]
     lappend lines "    cell_leakage_power : [format %.6g [worst_state $states "$cell leakage"]];"
     foreach {vector power} $states {
+        set total 0.0
         foreach {supply watts} $power {
-            lappend lines "    leakage_power () \{" \
-                "      when : \"[when_string $vector]\";" \
-                "      related_pg_pin : $supply;" \
-                "      value : [format %.6g $watts];" \
-                "    \}"
+            set total [expr {$total + $watts}]
         }
+        lappend lines "    leakage_power () \{" \
+            "      when : \"[when_string $vector]\";" \
+            "      value : [format %.6g $total];" \
+            "    \}"
     }
 
     set grid [grid $cell]
@@ -293,6 +314,12 @@ proc char::cell_lines {cell figures} {
         }
         if {[dict exists $shifter enable] && $pin in [dict get $shifter enable]} {
             lappend lines "      level_shifter_enable_pin : true;"
+        }
+        if {[dict exists $isolation data] && $pin in [dict get $isolation data]} {
+            lappend lines "      isolation_cell_data_pin : true;"
+        }
+        if {[dict exists $isolation enable] && $pin in [dict get $isolation enable]} {
+            lappend lines "      isolation_cell_enable_pin : true;"
         }
         lappend lines "    \}"
     }

@@ -224,9 +224,9 @@ class Library:
         return tuple((pin, levels[pin]) for pin in inputs)
 
     def leakage(self, name):
-        """{state: {supply: pW}} with states as ((pin, level), ...) in the inputs' order, in the
-        file's order of first appearance. Every state of the inputs must be there, each with
-        the same supplies."""
+        """{state: pW} with states as ((pin, level), ...) in the inputs' order, in the file's order
+        of first appearance. Each group holds one state's total over every supply, so a group
+        per supply pin (related_pg_pin) is refused, as is a missing or repeated state."""
         inputs = self.inputs(name)
         scale = self.leakage_scale()
         groups = self.cell(name).get_groups("leakage_power")
@@ -239,22 +239,17 @@ class Library:
                 self.fail("has a leakage_power group with no when", name)
             when = text_of(when)
             state = self.parse_when(when, inputs, name)
-            if supply is None:
-                self.fail(f"the leakage_power group when '{when}' has no related_pg_pin", name)
-            supply = text_of(supply)
-            if supply in states.get(state, {}):
-                self.fail(f"two leakage_power groups when '{when}' for {supply}", name)
+            if supply is not None:
+                self.fail(f"the leakage_power group when '{when}' is for {text_of(supply)} alone, "
+                          "not the state's total", name)
+            if state in states:
+                self.fail(f"two leakage_power groups when '{when}'", name)
             if value is None:
-                self.fail(f"the leakage_power group when '{when}' for {supply} has no value", name)
-            value = number(value, f"{self.path}: {name}: leakage when '{when}' for {supply}")
-            states.setdefault(state, {})[supply] = value * scale
+                self.fail(f"the leakage_power group when '{when}' has no value", name)
+            states[state] = number(value, f"{self.path}: {name}: leakage when '{when}'") * scale
 
-        supplies = sorted(next(iter(states.values())))
         for levels in product((0, 1), repeat=len(inputs)):
             state = tuple(zip(inputs, levels))
             if state not in states:
                 self.fail(f"has no leakage_power group when '{state_when(state)}'", name)
-            if sorted(states[state]) != supplies:
-                self.fail(f"leakage when '{state_when(state)}' is given for {', '.join(sorted(states[state]))}, "
-                          f"other states for {', '.join(supplies)}", name)
         return states

@@ -33,8 +33,8 @@ proc within {measured reference percent} {
 foreach corner {typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C} {
     test liberty-inverter-$corner {the inverter reads back with its area and pins} -body {
         set cell [read_liberty $corner ts33_inv_1]
-        list [dict get $cell area] [dict get $cell pins] [expr {[llength [dict get $cell leakage]] / 3}]
-    } -result [list [char::lef_area [file join $char::build lef ts33_inv_1.lef] ts33_inv_1] {A input Y output} 4]
+        list [dict get $cell area] [dict get $cell pins] [expr {[llength [dict get $cell leakage]] / 2}]
+    } -result [list [char::lef_area [file join $char::build lef ts33_inv_1.lef] ts33_inv_1] {A input Y output} 2]
 
     test liberty-tap-$corner {the tap reads back with its area and no signal pin} -body {
         set cell [read_liberty $corner ts33_tap]
@@ -43,12 +43,7 @@ foreach corner {typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C} {
 
     test liberty-worst-leakage-$corner {cell_leakage_power is the worst state's total} -body {
         set cell [read_liberty $corner ts33_inv_1]
-        set state_totals {}
-        foreach {when supply value} [dict get $cell leakage] {
-            set before [expr {[dict exists $state_totals $when] ? [dict get $state_totals $when] : 0.0}]
-            dict set state_totals $when [expr {$before + $value}]
-        }
-        set worst [tcl::mathfunc::max {*}[dict values $state_totals]]
+        set worst [tcl::mathfunc::max {*}[dict values [dict get $cell leakage]]]
         within [dict get $cell cell_leakage_power] $worst 0.01
     } -result 1
 }

@@ -52,13 +52,13 @@ proc figure {result name} {
     return [dict get [figures $output] $name]
 }
 
-# The cell's leakage_power groups as {when supply value} triples
+# The cell's leakage_power groups as {when value} pairs
 proc leakage_of {text cell} {
     set groups {}
-    foreach {whole when supply value} [regexp -all -inline \
-            {leakage_power \(\) \{\s*when : "([^"]*)";\s*related_pg_pin : (\w+);\s*value : (\S+);\s*\}} \
+    foreach {whole when value} [regexp -all -inline \
+            {leakage_power \(\) \{\s*when : "([^"]*)";\s*value : (\S+);\s*\}} \
             [cell_text $text $cell]] {
-        lappend groups [list $when $supply $value]
+        lappend groups [list $when $value]
     }
     return $groups
 }
@@ -75,9 +75,8 @@ proc with_leakage {text cell groups} {
     set old [cell_text $text $cell]
     set lines {}
     foreach group $groups {
-        lassign $group when supply value
-        lappend lines "    leakage_power () \{" "      when : \"$when\";" \
-            "      related_pg_pin : $supply;" "      value : $value;" "    \}"
+        lassign $group when value
+        lappend lines "    leakage_power () \{" "      when : \"$when\";" "      value : $value;" "    \}"
     }
     set pattern {(    leakage_power \(\) \{[^\}]*\}\n)+}
     # a when's & would stand for the match in regsub's replacement
@@ -100,13 +99,13 @@ proc write_liberty {name text} {
     return $path
 }
 
-proc scaled {groups when supply factor} {
+proc scaled {groups when factor} {
     lmap group $groups {
-        lassign $group group_when group_supply value
-        if {$group_when eq $when && $group_supply eq $supply} {
+        lassign $group group_when value
+        if {$group_when eq $when} {
             set value [format %.6g [expr {$value * $factor}]]
         }
-        list $group_when $group_supply $value
+        list $group_when $value
     }
 }
 
@@ -131,13 +130,13 @@ test typical-liberty {every state of every logic cell agrees with a plain .op wi
 # limits on either side of 5%
 
 test scaled-past-limit {one state scaled by 1.055 fails} -body {
-    set groups [scaled [leakage_of $liberty_text ts33_inv_1] A VDDH 1.055]
+    set groups [scaled [leakage_of $liberty_text ts33_inv_1] A 1.055]
     set path [write_liberty scaled_1055 [with_leakage $liberty_text ts33_inv_1 $groups]]
     expr {[figure [run_bench scaled_1055 $path] ts33_inv_1_error_pct] > 5}
 } -result 1
 
 test scaled-within-limit {one state scaled by 1.045 passes} -body {
-    set groups [scaled [leakage_of $liberty_text ts33_inv_1] A VDDH 1.045]
+    set groups [scaled [leakage_of $liberty_text ts33_inv_1] A 1.045]
     set path [write_liberty scaled_1045 [with_leakage $liberty_text ts33_inv_1 $groups]]
     expr {[figure [run_bench scaled_1045 $path] ts33_inv_1_error_pct] <= 5}
 } -result 1
@@ -148,12 +147,12 @@ foreach {order reverse} {file_order 0 reversed 1} {
     test exchanged-$order "two states' values exchanged fail, groups in $order" -body {
         set values {}
         foreach group [leakage_of $liberty_text ts33_inv_1] {
-            lassign $group when supply value
-            dict set values $when,$supply $value
+            lassign $group when value
+            dict set values $when $value
         }
         set groups [lmap group [leakage_of $liberty_text ts33_inv_1] {
-            lassign $group when supply value
-            list $when $supply [dict get $values [expr {$when eq "A" ? "!A" : "A"}],$supply]
+            lassign $group when value
+            list $when [dict get $values [expr {$when eq "A" ? "!A" : "A"}]]
         }]
         if {$reverse} {
             set groups [lreverse $groups]
@@ -166,7 +165,7 @@ foreach {order reverse} {file_order 0 reversed 1} {
 # One state off, first and second in the file's order; the worst must be found either way
 foreach {order when} {first !A second A} {
     test off-$order "one state 20% high fails, the off state $order in the file" -body {
-        set groups [scaled [leakage_of $liberty_text ts33_inv_1] $when VDDH 1.2]
+        set groups [scaled [leakage_of $liberty_text ts33_inv_1] $when 1.2]
         set path [write_liberty off_$order [single_cell [with_leakage $liberty_text ts33_inv_1 $groups] ts33_inv_1]]
         set result [run_bench off_$order $path [file join $char::build extracted ts33_inv_1.spice]]
         list [expr {[figure $result ts33_inv_1_error_pct] > 5}] [expr {[figure $result worst_error_pct] > 5}]
@@ -220,10 +219,12 @@ test stacked-pair {a floating stack node gives the same leakage from both operat
     foreach vector [char::vectors stacked_pair] {
         set power [char::leakage_job [file join $scratch stacked_char [char::code $vector]] \
             stacked_pair $corner $vector [char::read_netlist $stack stacked_pair]]
+        set total 0.0
         foreach {supply value} $power {
-            lappend lines "    leakage_power () \{" "      when : \"[char::when_string $vector]\";" \
-                "      related_pg_pin : $supply;" "      value : [format %.6g $value];" "    \}"
+            set total [expr {$total + $value}]
         }
+        lappend lines "    leakage_power () \{" "      when : \"[char::when_string $vector]\";" \
+            "      value : [format %.6g $total];" "    \}"
     }
     lappend lines "    pin (A) \{" "      direction : input;" "      related_power_pin : VDDH;" "    \}" \
         "    pin (Y) \{" "      direction : output;" "      function : \"!A\";" "    \}" "  \}" "\}"
@@ -262,13 +263,13 @@ test when-with-or {a when with | in it fails} -body {
 foreach {name value} {nan nan inf inf negative_inf -inf} {
     test value-$name "a leakage value of $value fails" -body {
         set groups [lmap group [leakage_of $liberty_text ts33_inv_1] {
-            if {[lindex $group 0] eq "A" && [lindex $group 1] eq "VDDH"} {
-                lset group 2 $value
+            if {[lindex $group 0] eq "A"} {
+                lset group 1 $value
             }
             set group
         }]
         run_bench value_$name [write_liberty value_$name [with_leakage $liberty_text ts33_inv_1 $groups]]
-    } -match glob -result [list 1 "leakage_op: *value_$name.lib: ts33_inv_1: leakage when 'A' for VDDH is $value, not a finite number"]
+    } -match glob -result [list 1 "leakage_op: *value_$name.lib: ts33_inv_1: leakage when 'A' is $value, not a finite number"]
 }
 
 test missing-state {a logic cell without one of its states fails} -body {
@@ -279,19 +280,19 @@ test missing-state {a logic cell without one of its states fails} -body {
     run_bench missing_state [write_liberty missing_state [with_leakage $liberty_text ts33_isolo_1 $groups]]
 } -match glob -result {1 {leakage_op: *missing_state.lib: ts33_isolo_1: has no leakage_power group when 'A&!ISO'}}
 
-test missing-supply {a state without one supply's group fails} -body {
-    set groups [lmap group [leakage_of $liberty_text ts33_inv_1] {
-        if {[lrange $group 0 1] eq {A VDDL}} continue
-        set group
-    }]
-    run_bench missing_supply [write_liberty missing_supply [with_leakage $liberty_text ts33_inv_1 $groups]]
-} -match glob -result {1 {leakage_op: *missing_supply.lib: ts33_inv_1: leakage when 'A' is given for VDDH, other states for VDDH, VDDL}}
+# A group per supply pin, as the writer once gave, is refused: report_power misreads it
+test group-per-supply {a leakage_power group for one supply fails} -body {
+    set text [string map [list "      when : \"A\";\n" "      when : \"A\";\n      related_pg_pin : VDDH;\n"] \
+        [cell_text $liberty_text ts33_inv_1]]
+    set path [write_liberty group_per_supply [string map [list [cell_text $liberty_text ts33_inv_1] $text] $liberty_text]]
+    run_bench group_per_supply $path
+} -match glob -result {1 {leakage_op: *group_per_supply.lib: ts33_inv_1: the leakage_power group when 'A' is for VDDH alone, not the state's total}}
 
-test doubled-group {two groups for one state and supply fail} -body {
+test doubled-group {two groups for one state fail} -body {
     set groups [leakage_of $liberty_text ts33_inv_1]
     lappend groups [lindex $groups end]
     run_bench doubled_group [write_liberty doubled_group [with_leakage $liberty_text ts33_inv_1 $groups]]
-} -match glob -result {1 {leakage_op: *doubled_group.lib: ts33_inv_1: two leakage_power groups when 'A' for VDDL}}
+} -match glob -result {1 {leakage_op: *doubled_group.lib: ts33_inv_1: two leakage_power groups when 'A'}}
 
 test no-groups {a logic cell with no leakage_power group fails} -body {
     run_bench no_groups [write_liberty no_groups [with_leakage $liberty_text ts33_inv_2 {}]]

@@ -17,7 +17,7 @@ def main(path, name):
              "cell_leakage_power", tcl(library.one(cell, "cell_leakage_power", name))]
     leakage = []
     for group in cell.get_groups("leakage_power"):
-        leakage += [tcl(str(library.one(group, key, name)).strip('"')) for key in ("when", "related_pg_pin", "value")]
+        leakage += [tcl(str(library.one(group, key, name)).strip('"')) for key in ("when", "value")]
     words += ["leakage", tcl(" ".join(leakage))]
     if name in library.logic():
         library.leakage(name)
