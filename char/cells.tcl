@@ -3,6 +3,10 @@
 namespace eval char {
     variable cells {}
     variable families {}
+
+    # Library's max_transition (ns), the top of every slew index. Each output's
+    # max_capacitance is the load at which its transition reaches it at the slow corner.
+    variable max_transition 1.5
 }
 
 # Grid of one cell family: input slews (ns, 20% to 80%) by output loads (pF), and
@@ -22,12 +26,14 @@ proc char::cell {name args} {
     dict set cells $name [dict merge $defaults $args]
 }
 
-char::family hv_gate {0.05 0.2 0.6 1.5} {0.001 0.005 0.015 0.04}
+# Loads run from a lone light pin to past max_capacitance, where the slow corner's slowest
+# transition reaches max_transition: near 0.155 pF for ts33_inv_1
+char::family hv_gate {0.05 0.2 0.6 1.5} {0.001 0.01 0.05 0.2}
 
 # Twice the drive, so twice the loads, but starting at 4 fF. With a 1.5 ns input edge ts33_inv_2's Y
 # passes 50% before A does below about 3 fF at the typical corner, and the characteriser refuses a
 # negative delay. One ts33_inv_1 input is already 5.7 fF.
-char::family hv_gate_2 {0.05 0.2 0.6 1.5} {0.004 0.01 0.03 0.08}
+char::family hv_gate_2 {0.05 0.2 0.6 1.5} {0.004 0.02 0.1 0.4}
 
 char::cell ts33_inv_1 \
     ports {A Y VDDH VDDL VSS} \
@@ -43,9 +49,10 @@ char::cell ts33_inv_2 \
     liberty_function {Y "!A"} \
     family hv_gate_2
 
-# Up-shifters drive an HV gate or more; only P1 charges the single-ended shifter's
-# inner node, so an edge is given 10 ns to settle
-char::family lsup {0.05 0.2 0.6 1.5} {0.005 0.01 0.02 0.04} 10.0
+# Up-shifters drive an HV gate or more, and their output inverters reach max_transition
+# between 0.09 pF (ts33_isolo_1) and 0.2 pF (ts33_lsup_se_1) at the slow corner. Only P1
+# charges the single-ended shifter's inner node, so an edge is given 10 ns to settle.
+char::family lsup {0.05 0.2 0.6 1.5} {0.005 0.02 0.06 0.25} 10.0
 
 foreach shifter {ts33_lsup_cc_1 ts33_lsup_se_1} {
     char::cell $shifter \

@@ -172,6 +172,7 @@ proc char::assemble {cells wanted} {
     file delete {*}[glob -nocomplain -directory [file join $build lib] ts33_*.lib ts33_*.lib.part]
     check_corners $wanted
     set jobs [jobs $cells]
+    set corner_figures {}
     foreach corner [corners $limits] {
         set name [dict get $corner name]
         set figures {}
@@ -198,8 +199,18 @@ proc char::assemble {cells wanted} {
                 }
             }
         }
+        foreach cell $cells {
+            check_figures $cell $name [dict get $figures $cell]
+        }
+        dict set corner_figures $name $figures
+    }
+
+    set slow [limit_corner [dict keys $corner_figures]]
+    set capacitance [capacitance_limits $cells [dict get $corner_figures $slow] $slow]
+    foreach corner [corners $limits] {
+        set name [dict get $corner name]
         set path [file join $build lib ts33_$name.lib]
-        write_file $path.part [join [library_lines $corner $cells $figures] \n]\n
+        write_file $path.part [join [library_lines $corner $cells [dict get $corner_figures $name] $capacitance] \n]\n
         file rename -force $path.part $path
     }
 }

@@ -48,6 +48,80 @@ proc char::worst_state {states what} {
     return [greatest $totals $what]
 }
 
+# The corner whose transitions set max_capacitance: the one slow corner of the table
+proc char::limit_corner {names} {
+    set found [lsearch -all -inline -glob $names slow_*]
+    if {[llength $found] != 1} {
+        error "max_capacitance is set at the slow corner, but the corners {$names} hold [llength $found] named slow_*"
+    }
+    return [lindex $found 0]
+}
+
+# The least load at which a slew table reaches max_transition over its input slews, by
+# linear interpolation between the loads that bracket it, or nothing where no row reaches it
+proc char::reach_load {table grid limit what} {
+    set loads [dict get $grid loads]
+    set least ""
+    set i 0
+    foreach slew [dict get $grid slews] {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            set value [dict get $table ${i}_$j]
+            if {$value < $limit} {
+                continue
+            }
+            if {$j == 0} {
+                error "$what: the transition at the least load ([lindex $loads 0] pF, slew $slew ns) is already $value ns, past max_transition $limit ns"
+            }
+            set below [dict get $table ${i}_[expr {$j - 1}]]
+            set low [lindex $loads $j-1]
+            set high [lindex $loads $j]
+            set crossing [expr {$low + ($limit - $below) / ($value - $below) * ($high - $low)}]
+            if {$least eq "" || $crossing < $least} {
+                set least $crossing
+            }
+            break
+        }
+        incr i
+    }
+    return $least
+}
+
+# max_capacitance of every output of every logic cell: the least load at which any of its
+# transitions at the limit corner reaches max_transition. The load index must reach it.
+proc char::capacitance_limits {cells figures corner} {
+    variable max_transition
+    set limits {}
+    foreach cell $cells {
+        set info [cell_info $cell]
+        if {![dict get $info logic]} {
+            continue
+        }
+        foreach {output function} [dict get $info outputs] {
+            set least ""
+            dict for {input sides} [dict get $figures $cell arcs] {
+                dict for {side outputs} $sides {
+                    if {![dict exists $outputs $output]} {
+                        continue
+                    }
+                    dict for {edge tables} [dict get $outputs $output] {
+                        set load [reach_load [dict get $tables slew] [grid $cell] $max_transition \
+                            "$cell $output after $input $edge at $corner"]
+                        if {$load ne "" && ($least eq "" || $load < $least)} {
+                            set least $load
+                        }
+                    }
+                }
+            }
+            if {$least eq ""} {
+                error "$cell: no transition of $output at $corner reaches max_transition $max_transition ns\
+                    within the load index, which stops at [lindex [dict get [grid $cell] loads] end] pF"
+            }
+            dict set limits $cell $output $least
+        }
+    }
+    return $limits
+}
+
 proc char::lef_area {path cell} {
     set text [read_file $path LEF]
     if {![regexp "MACRO $cell\\M.*?SIZE (\\S+) BY (\\S+) ;" $text -> width height]} {
@@ -100,8 +174,10 @@ proc char::table_lines {indent kind template grid table} {
 }
 
 # figures: per cell, a dict of area, leakage {when {supply pW}}, capacitance
-# {pin {rise fall}} and arcs {input {side {output {edge {delay slew energy tables}}}}}
-proc char::library_lines {corner cells figures} {
+# {pin {rise fall}} and arcs {input {side {output {edge {delay slew energy tables}}}}};
+# limits: max_capacitance per cell and output
+proc char::library_lines {corner cells figures limits} {
+    variable max_transition
     set name ts33_[dict get $corner name]
     set vdd [dict get $corner vdd]
     set vddl [dict get $corner vddl]
@@ -121,7 +197,7 @@ proc char::library_lines {corner cells figures} {
         "  default_inout_pin_cap : 0.005;" \
         "  default_input_pin_cap : 0.005;" \
         "  default_output_pin_cap : 0;" \
-        "  default_max_transition : 2.5;" \
+        "  default_max_transition : $max_transition;" \
         "  input_threshold_pct_fall : 50;" \
         "  input_threshold_pct_rise : 50;" \
         "  output_threshold_pct_fall : 50;" \
@@ -166,7 +242,8 @@ proc char::library_lines {corner cells figures} {
             error "no figures for $cell at [dict get $corner name]"
         }
         check_figures $cell [dict get $corner name] [dict get $figures $cell]
-        lappend lines {*}[cell_lines $cell [dict get $figures $cell]]
+        lappend lines {*}[cell_lines $cell [dict get $figures $cell] \
+            [expr {[dict exists $limits $cell] ? [dict get $limits $cell] : {}}]]
     }
     lappend lines "\}"
     return $lines
@@ -249,7 +326,8 @@ proc char::low_side {cell} {
     return 0
 }
 
-proc char::cell_lines {cell figures} {
+proc char::cell_lines {cell figures limits} {
+    variable max_transition
     set info [cell_info $cell]
     set lines [list "  cell ($cell) \{" "    area : [dict get $figures area];"]
     if {![dict get $info logic]} {
@@ -308,7 +386,8 @@ proc char::cell_lines {cell figures} {
             "      related_ground_pin : $ground;" \
             "      capacitance : [format %.6g [greatest [list $rise $fall] "$cell $pin capacitance"]];" \
             "      rise_capacitance : [format %.6g $rise];" \
-            "      fall_capacitance : [format %.6g $fall];"
+            "      fall_capacitance : [format %.6g $fall];" \
+            "      max_transition : $max_transition;"
         if {[dict exists $shifter data] && $pin in [dict get $shifter data]} {
             lappend lines "      level_shifter_data_pin : true;"
         }
@@ -330,7 +409,7 @@ proc char::cell_lines {cell figures} {
             "      function : \"$function\";" \
             "      related_power_pin : VDDH;" \
             "      related_ground_pin : $ground;" \
-            "      max_capacitance : [lindex [dict get $grid loads] end];"
+            "      max_capacitance : [format %.4g [dict get $limits $output]];"
         foreach {input supply} [dict get $info inputs] {
             set sides [dict get $figures arcs $input]
             lappend lines "      timing () \{" \

@@ -265,6 +265,87 @@ test slowest-side-missing {a side state without a point fails} -body {
 
 # sense of an arc
 
+# max_capacitance: the least load at which a transition reaches max_transition
+
+set limit_grid {slews {0.1 1.0} loads {0.01 0.1 0.2}}
+
+# rows of slew tables as point dicts
+proc slew_table {rows} {
+    set table {}
+    set i 0
+    foreach row $rows {
+        set j 0
+        foreach value $row {
+            dict set table ${i}_$j $value
+            incr j
+        }
+        incr i
+    }
+    return $table
+}
+
+test reach-load-between {interpolated between the loads that bracket max_transition} -body {
+    format %.4f [char::reach_load [slew_table {{0.1 1.0 2.0} {0.2 1.2 2.2}}] $limit_grid 1.5 x]
+} -result [format %.4f [expr {0.1 + 0.3 / 1.0 * 0.1}]]
+
+foreach {order rows} {faster_first {{0.1 1.0 2.0} {0.2 1.2 2.2}} faster_last {{0.2 1.2 2.2} {0.1 1.0 2.0}}} {
+    test reach-load-least-$order "the least crossing over input slews, the heavier row $order" -body {
+        format %.4f [char::reach_load [slew_table $rows] $limit_grid 1.5 x]
+    } -result 0.1300
+}
+
+test reach-load-exact {a point exactly at max_transition is its load} -body {
+    char::reach_load [slew_table {{0.1 1.5 2.0} {0.1 1.0 1.4}}] $limit_grid 1.5 x
+} -result 0.1
+
+test reach-load-short {a table that stays below max_transition gives nothing} -body {
+    char::reach_load [slew_table {{0.1 1.0 1.49} {0.1 1.0 1.4}}] $limit_grid 1.5 x
+} -result {}
+
+test reach-load-first-point {a transition past max_transition at the least load fails} -body {
+    char::reach_load [slew_table {{0.1 1.0 2.0} {1.6 2.0 3.0}}] $limit_grid 1.5 "Y after A rise"
+} -returnCodes error -result {Y after A rise: the transition at the least load (0.01 pF, slew 1.0 ns) is already 1.6 ns, past max_transition 1.5 ns}
+
+# one arc's figures with a rise and a fall slew table
+proc limit_figures {rise fall} {
+    dict create arcs [dict create A [dict create {} [dict create Y [dict create \
+        rise [dict create slew [slew_table $rise]] fall [dict create slew [slew_table $fall]]]]]]
+}
+
+foreach {order rise fall} {
+    rise_least {{0.1 1.0 2.0} {0.1 1.0 2.0}} {{0.1 0.8 1.6} {0.1 0.8 1.6}}
+    fall_least {{0.1 0.8 1.6} {0.1 0.8 1.6}} {{0.1 1.0 2.0} {0.1 1.0 2.0}}
+} {
+    test capacitance-limits-$order "the least load over both edges, $order" -body {
+        set saved $char::families
+        char::family hv_gate {0.1 1.0} {0.01 0.1 0.2}
+        set limits [char::capacitance_limits ts33_inv_1 [dict create ts33_inv_1 [limit_figures $rise $fall]] slow]
+        set char::families $saved
+        format %.4f [dict get $limits ts33_inv_1 Y]
+    } -result 0.1500
+}
+
+test capacitance-limits-short {an output whose every transition stays short of max_transition fails} -body {
+    set saved $char::families
+    char::family hv_gate {0.1 1.0} {0.01 0.1 0.2}
+    set status [catch {char::capacitance_limits ts33_inv_1 \
+        [dict create ts33_inv_1 [limit_figures {{0.1 1.0 1.4} {0.1 1.0 1.4}} {{0.1 1.0 1.2} {0.1 1.0 1.2}}]] slow} message]
+    set char::families $saved
+    list $status $message
+} -result {1 {ts33_inv_1: no transition of Y at slow reaches max_transition 1.5 ns within the load index, which stops at 0.2 pF}}
+
+test limit-corner-one {the one slow corner sets the limits} -body {
+    char::limit_corner {typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C}
+} -result slow_1p08V_3p0V_125C
+
+test limit-corner-none {a table without a slow corner fails} -body {
+    char::limit_corner {typ_1p2V_3p3V_25C}
+} -returnCodes error -result {max_capacitance is set at the slow corner, but the corners {typ_1p2V_3p3V_25C} hold 0 named slow_*}
+
+test limit-corner-two {two slow corners fail} -body {
+    char::limit_corner {slow_1p08V_3p0V_125C slow_1p08V_3p0V_m40C}
+} -returnCodes error -match glob -result {*hold 2 named slow_*}
+
 test sense-edges {a rising A gives a falling Y in ts33_inv_1} -body {
     list [char::arc_edges ts33_inv_1 A rise] [char::arc_edges ts33_inv_1 A fall] \
         [char::timing_sense ts33_inv_1 A Y]
