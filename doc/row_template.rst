@@ -39,6 +39,14 @@ A Via1 landing on Metal1 is 0.29 by 0.21 um in the kit's technology LEF, so a pi
 at least x = 0.48 k - 0.145 to 0.48 k + 0.145. The y ranges keep a via clear of the Metal1 rails and of
 the VDDL rail.
 
+A cell's LEF holds geometry on the routing layers (Metal1 to TopMetal2) only, as the kit's own standard
+cell LEF does. Signal pins are on Metal1, VDDH and VSS on Metal1 and VDDL on Metal2. Magic writes the
+whole net of a pin, so an input pin would also carry the gate poly behind its contact, and it heads the
+file with NOWIREEXTENSIONATPIN, which OpenROAD reports as obsolete (LEFPARS-2008). The build passes
+Magic's LEF through ``layout/lib/lef.tcl``, which removes that statement and every layer other than a
+routing layer from the pins and obstructions, and keeps the metal as Magic wrote it. A pin left with no
+metal, or a line that the filter cannot place, stops the build of the cell.
+
 Nothing in a cell reaches past its box, x = 0 to the width and y = 0 to 7.56, except the VSS and VDDH
 rails, whose Metal1 (drawing, pin and text) reaches 0.22 um below and above it. The block takes the box
 from the LEF SIZE, so anything else outside it would overlap a neighbour unseen. After Magic has

@@ -16,6 +16,7 @@ if {[catch {
     }
     random seed 1
     source [file join $root layout lib template.tcl]
+    source [file join $root layout lib lef.tcl]
     source [file join $root layout lib stages.tcl]
     source [file join $root layout cells $cell.tcl]
 

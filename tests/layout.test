@@ -326,6 +326,13 @@ test rule-no-lef {a GDS without its LEF stops the build and is removed} -body {
     build $folder ts33_inv_1
 } -result {1 {} {ts33_inv_1: no views from layout/cells/ts33_inv_1.tcl (no LEF), see build/log/ts33_inv_1.magic.log}}
 
+test rule-pin-poly {a pin left on gate poly alone stops the build, naming the cell and the pin} -body {
+    set folder [copy pin_poly layout_pin_poly]
+    plant $folder ts33_inv_1
+    build $folder ts33_inv_1
+} -result {1 {} {layout error in ts33_inv_1: build/lef/ts33_inv_1.lef.magic: a port of pin A of ts33_inv_1 has no routing-layer geometry
+ts33_inv_1: no views from layout/cells/ts33_inv_1.tcl (Magic exit 1, an error in its log, no LEF), see build/log/ts33_inv_1.magic.log}}
+
 test rule-no-kit {a PDK_ROOT without the kit stops the build before Magic runs} -body {
     set folder [copy no_kit]
     plant $folder ts33_inv_1

@@ -239,5 +239,10 @@ proc ts33::write_views {gds_dir lef_dir} {
     file mkdir $gds_dir $lef_dir
     load $cell
     gds write [file join $gds_dir $cell.gds]
-    lef write [file join $lef_dir $cell.lef]
+
+    # Magic's own LEF is kept only if routing_lef accepts it
+    set lef [file join $lef_dir $cell.lef]
+    lef write $lef.magic
+    routing_lef $lef.magic $lef
+    file delete $lef.magic
 }
