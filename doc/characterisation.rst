@@ -38,9 +38,7 @@ figure                 method
 delay                  50% of the input pin's own supply to 50% of VDDH
 slew                   20% to 80% of VDDH, ``slew_derate_from_library`` 1
 input edge             a straight rail-to-rail ramp lasting slew / 0.6, as signoff drives it
-table grid             4 input slews by 4 loads per family; ``hv_gate`` (ts33_inv_1) is 0.05, 0.2,
-                       0.6, 1.5 ns by 1, 5, 15, 40 fF, and ``hv_gate_2`` (ts33_inv_2) the same
-                       slews by 4, 10, 30, 80 fF
+table grid             4 input slews by 4 loads per family, given under `Grids and load limits`_
 side states            every side state that lets the output switch is run; each table takes the
                        slowest value at each point
 input capacitance      charge that the input source delivers over one edge at 50 ps, divided by the
@@ -60,9 +58,43 @@ next edge, otherwise the job fails. The standing current is taken as a mean beca
 of an idle cell rings by tens of nA from one time step to the next, and a single sample put up to 4 fJ
 of error into one energy entry at the slow corner.
 
-The loads of ``hv_gate_2`` start at 4 fF because below about 3 fF, with a 1.5 ns input edge,
-ts33_inv_2's falling Y crosses 50% before A does, and the characteriser refuses a negative delay. The
-smallest load a real net gives is one inverter input, 5.7 fF.
+Grids and load limits
+---------------------
+
+The library's ``max_transition`` is 1.5 ns. Every input pin states it, and it is the last input slew
+of every table, so no input edge that a tool accepts is read by extrapolation. Each output's
+``max_capacitance`` is the load at which its transition reaches 1.5 ns at the slow corner: the
+characteriser takes every transition table of the output at ``slow_1p08V_3p0V_125C``, rise and fall,
+every input and every input slew, finds where each first reaches 1.5 ns by linear interpolation between
+the two loads around it, and writes the least of these loads into the Liberty of every corner. It stops
+if no table of an output reaches 1.5 ns within its load index, so the last load of a family must lie
+past every member's limit. A 3.3 V row net of a few gates and its wire is 50 to 100 fF, so the limits
+lie well above that.
+
+Each family's loads run from the lightest net one output sees to past the largest ``max_capacitance`` in
+the family. The slews are the same for every family: 0.05, 0.2, 0.6 and 1.5 ns.
+
+==========  ===============================  ====================  =============================
+family      cells                            loads (fF)            max_capacitance (fF)
+==========  ===============================  ====================  =============================
+hv_gate     ts33_inv_1                       1, 10, 50, 200        178
+hv_gate_2   ts33_inv_2                       4, 20, 100, 400       357
+lsup        ts33_lsup_cc_1, ts33_lsup_se_1,  5, 20, 60, 250        161, 186, 95
+            ts33_isolo_1
+==========  ===============================  ====================  =============================
+
+The ``max_capacitance`` column is from ``make views`` at commit 1baa3eb. ts33_isolo_1 drives X from a
+NOR of OUTB and ISO, whose two PMOS in series give the slowest rise, so it has the family's lowest
+limit. The lsup loads start at 5 fF because a shifter always
+drives at least one HV gate. The loads of ``hv_gate_2`` start at 4 fF because below about 3 fF, with a
+1.5 ns input edge, ts33_inv_2's falling Y crosses 50% before A does, and the characteriser refuses a
+negative delay.
+
+``tests/load_limits.test`` reads the built Liberty files with ``tests/load_limits.py``, which finds
+each limit again from the slow corner's tables and checks every corner's ``max_capacitance`` against
+it within 1%, every input's ``max_transition``, and that both indices reach their limits. It also
+drives ts33_inv_1 and ts33_isolo_1 at the slow corner with their ``max_capacitance`` in a deck of its
+own. The slowest transition over the four input slews was 1.490 ns and 1.494 ns, against 1.5 ns.
 
 The operating point runs at a tighter tolerance than the transients because the bench leakage_op,
 which sets every state up from its Liberty ``when`` alone, found ts33_lsup_se_1's A-low state 8.8% low

@@ -4,7 +4,7 @@ Design review
 The plan of the library was reviewed before any cell was drawn. Each finding below came with a failing
 case worked through the plan, and the plan was changed for every one of them. No limit was eased in
 answer to a finding. The last column names the check, bench or test that covers the finding, or the
-step of the plan that builds it where that part does not exist yet. Open parts are also rows in
+part of the library that will bring it where that part does not exist yet. Open parts are also rows in
 ``signoff/pending``.
 
 First review
@@ -26,7 +26,7 @@ First review
      - high
      - VDDL stripes are drawn with ``-extend_to_boundary``.
      - own test "VDDL reach" on the routed DEF, with a case whose stripe stops one row short, and
-       signoff's routed check. Built in step 2.
+       signoff's routed check, both built with the block flow.
    * - 2
      - A ThickGateOx strip 0.43 um wide is left under an LV window 0.43 um from the bottom edge wherever
        no row stands below (signoff's per-cell DRC, the abutment array's edge, a block's outer row).
@@ -83,13 +83,14 @@ First review
      - high
      - Enable arcs start with PAD at the opposite rail (``.ic`` without ``uic``). Disable arcs use a
        resistive load to the opposite rail and a 10% change.
-     - own test that rejects an enable arc started from a floating PAD, and signoff arcs (step 7).
+     - own test that rejects an enable arc started from a floating PAD, and signoff arcs, both built
+       with ts33_bidir_1.
    * - 8
      - The single-ended shifter as first described inverts, while every view says X = A. A receiver
        NAND gated by IN_IDLE gives DIN = 1 while gated.
      - medium
      - The output inverter is driven from OUTB. The receiver is DIN = PAD & !IN_IDLE.
-     - signoff logic on ts33_lsup_se_1, passing; bench rx_idle (step 7). Case 2 of the second review
+     - signoff logic on ts33_lsup_se_1, passing; bench rx_idle, built with ts33_bidir_1. Case 2 of the second review
        changed the shifter's structure again.
    * - 9
      - An HV PMOS powered from VDDL sits in the VDDH NWell with 2 V of reverse body bias and passes
@@ -97,7 +98,7 @@ First review
      - medium
      - No HV PMOS runs from VDDL. The receiver uses an HV NMOS pass device gated by VDDL, an LV PMOS
        restorer and LV gating logic.
-     - signoff logic on ts33_bidir_1 at the slow corner (step 7). See also case 1 of the second review,
+     - signoff logic on ts33_bidir_1 at the slow corner, once that cell is built. See also case 1 of the second review,
        which shows that this receiver cannot work as planned.
    * - 10
      - OpenROAD's tapcell staggers taps between rows, so a distance of 36 um gives taps 72 um apart in
@@ -105,7 +106,7 @@ First review
      - medium
      - The tapcell distance is half the interior pitch, so every cell lies within 18 um of a tap in its
        own row.
-     - own test "tap distance" on the routed DEF, with a case at 18.5 um (step 2).
+     - own test "tap distance" on the routed DEF, with a case at 18.5 um.
    * - 11
      - The single-ended core draws 16 to 113 uA while A is high, and four isolation cells built on it
        at ff would exceed the 0.44 mA of a 0.44 um Metal1 rail.
@@ -143,7 +144,7 @@ buffer's row in ``signoff/pending`` and will be built and checked with that cell
      - The receiver uses cross-coupled LV PMOS restorers on VDDL, pulled down by two HV NMOS gated by
        PAD and by PAD's inverse from an HV inverter on VDDH. In ``rx_restorer.sp`` DIN reaches 1.08 V
        and 0 V, with delays of 133 to 217 ps, at ss with -40 and 125 C.
-     - ts33_bidir_1 in step 7, with DIN checked against PAD at ss, -40 C and VDDL 1.08 V. Pending as
+     - ts33_bidir_1, once built, with DIN checked against PAD at ss, -40 C and VDDL 1.08 V. Pending as
        review2:1.
    * - 2
      - In the single-ended shifter, X is taken from OUTB, and N2 drives only OUT, which goes nowhere.
@@ -155,3 +156,63 @@ buffer's row in ``signoff/pending`` and will be built and checked with that cell
        ``se_fix.sp`` X = A with full levels, and with N2's gate cut X stays at 3.30 V.
      - fixed in ts33_lsup_se_1. The faults se_gate_cut and se_gate_cut_logic plant the same cut, and
        signoff's lvs and logic each catch it.
+
+Third review
+------------
+
+The plan was changed after the first ten cells were signed off. It now sets a speed goal against the
+kit's sg13g2_LevelUp, builds the bidirectional buffer's receiver as a down-shifter, adds the fast
+corner, states rules for the Liberty and the block flow in users' tools, and budgets CI by arcs. A
+reading of the changed plan worked cases through each change and found the four faults below, one of
+them shown with an ngspice deck of an HV inverter and a current-mirror core at tt. The plan was changed
+for each, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The block flow's repair step can resize the netlist's own cells and buffer 1.2 V nets with a
+       3.3 V buffer. ts33_inv_1 and ts33_inv_2 swap freely, and ts33_buf_1 and every shifter are
+       X = A, so a block can lose a row cell. Sixteen ts33_bidir_1 on one EN net would be buffered by
+       ts33_buf_1, whose HV input needs 1.32 to 1.39 V to reach VDDH/2 at 3.0 V, so an EN of 1.08 to
+       1.2 V reads low and the net sticks.
+     - high
+     - Every netlist instance is dont_touch, and so is every net that reaches a pin whose related power
+       pin is VDDL. A violation on such a net fails the block, and after repair every instance must
+       keep its own cell.
+     - the block flow's own test of a block whose VDDL-domain net is over its limit, which must fail.
+       Not built yet, pending as ``plan:block:repair_limits``.
+   * - 2
+     - ts33_bidir_1 can drive PAD while VDDL is off or not yet up. Every VDDL signal then sits at 0 V,
+       EN = 0 means drive, and a current-mirror LS2 with both inputs at 0 V rests on a balance of
+       leakages, so the driver can turn on against an external driver.
+     - high
+     - Configuration D: LS2 is single-ended and shifts EN's inverse from an LV inverter on VDDL, so a
+       dead domain reads as disabled.
+     - bench pad_off, with VDDL ramped to 0 V and DOUT and EN low, high and floating: PAD current at
+       most 100 nA with PAD held at VDDH and at VSS. It comes with ts33_bidir_1 and its benches, and
+       is pending as ``plan:bench:pad_off``.
+   * - 3
+     - The CI budget was scaled by cells, but its cost follows the arcs of extracted two-supply cells:
+       4 a corner today and 17 in the whole library. Recomputed, characterisation takes 62 to 69
+       core-minutes and the whole run 98 to 105, before the longer transients of the wider load
+       index, and the run kept only 3.8 of 8 cores busy, so 100 core-minutes need not fit 60 minutes
+       on 2 cores.
+     - medium
+     - The budget is counted by arcs and bench transients, a grid point may take at most 1.5 s with the
+       new load index, and the wall-clock time is measured by ``.ci/run`` on two cores.
+     - the fast corner's work, which measures the cost per arc at each corner and runs ``.ci/run`` on
+       two cores. Pending as ``plan:budget:timing_arcs``. With the load indices that reach
+       ``max_capacitance`` a grid point costs more than before (see that row).
+   * - 4
+     - The bidirectional buffer was to be built before it joined the block, so for a while the block
+       would lack a row cell or the cell would escape signoff's routed check.
+     - low
+     - The cell joins the block in the same change that builds it.
+     - the routed block holding ts33_bidir_1, checked when that cell is built.

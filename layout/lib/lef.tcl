@@ -11,7 +11,7 @@ namespace eval ts33 {
 # with any other non-routing layer in a pin or OBS, and every other line is
 # copied as Magic wrote it. The LEF is written to a .part file and renamed,
 # so a failure leaves no LEF behind.
-proc ts33::routing_lef {source target} {
+proc ts33::routing_lef {source target {header ""}} {
     variable routing_layers
     variable dropped_layers
 
@@ -23,7 +23,7 @@ proc ts33::routing_lef {source target} {
     close $channel
     file delete $target $target.part
 
-    set kept {}
+    set kept [expr {$header eq "" ? {} : [list $header]}]
     set state header
     set macro ""
     set pin ""
