@@ -5,7 +5,7 @@ LOGIC := ts33_inv_1 ts33_inv_2 ts33_lsup_se_1 ts33_lsup_cc_1 ts33_isolo_1
 CORNERS := typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C
 TYPICAL := build/lib/ts33_typ_1p2V_3p3V_25C.lib
 JOBS ?= $(shell nproc)
-TOOLS := magic signoff ngspice openroad tclsh python3
+TOOLS := magic signoff ngspice openroad sta yosys tclsh python3
 CHAR := char/char.tcl char/corners.tcl char/cells.tcl char/sim.tcl char/jobs.tcl char/liberty.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -26,7 +26,7 @@ proc tools_with {name tools} {
 }
 
 test tools-all {every tool on PATH passes} -body {
-    lindex [tools_with all {magic signoff ngspice openroad tclsh python3}] 0
+    lindex [tools_with all {magic signoff ngspice openroad sta yosys tclsh python3}] 0
 } -result 0
 
 test tools-no-magic {a PATH without magic fails and names it} -body {
