@@ -142,7 +142,12 @@ def main(commit, out):
     lines += table(["cell", "corner", "worst state", "best state"], rows)
 
     lines += ["Bench figures", "-------------", "",
-              "Each row of signoff's specification at each corner, on the extracted netlists.", ""]
+              "Each row of signoff's specification at each corner, on the extracted netlists. The where column",
+              "names the corner. A row that the specification sweeps is run once per step and adds the step's",
+              "values, ``temp=`` for the temperature in C and ``vdd=`` for VDDH in V, which replace the corner's",
+              "own for that step. The rows of ts33_tap and the fill cells (``tap_`` and ``fill_``) come from",
+              "stated benches: a tap or a filler has no logic, so signoff runs the bench that its configuration",
+              "names for the cell, with a written reason, in place of the logic and arc checks.", ""]
     rows = [(row["row"], row["where"], f"{row['value']:.4g}", row["unit"]) for row in figures]
     lines += table(["row", "where", "value", "unit"], rows)
 

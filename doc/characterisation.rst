@@ -20,11 +20,13 @@ Flow
 #. ``tclsh char/char.tcl liberty CORNER...``, with the Makefile's ``CORNERS``, reads every ``result`` and
    writes ``build/lib/ts33_CORNER.lib``.
 
-A job is one cell, one corner and one measurement: an arc from one input in one side state (all 16
-grid points in one ngspice run), the capacitance of one input, or the leakage of one input state.
-``char/cells.tcl`` says what each cell has: its inputs with their supply, its outputs with their
-function, and its grid. ``char/specify.py`` then fills the specify block of ``verilog/CELL.v`` from the
-typical Liberty, using the table entry at the second slew and the second load.
+A job is one cell, one corner and one measurement: an arc from one input in one side state (all 16 grid
+points in one ngspice run), the capacitance of one input, or the leakage of one input state. A side
+state is the set of levels at which the cell's other inputs are held while the one input switches, such
+as ISO low for the arc from A of ts33_isolo_1. ``char/cells.tcl`` says what each cell has: its inputs
+with their supply, its outputs with their function, and its grid. ``char/specify.py`` then fills the
+specify block of ``verilog/CELL.v`` from the typical Liberty, using the table entry at the second slew
+and the second load.
 
 ``make views-update`` copies the rebuilt LEF, Liberty and Verilog over the committed ones. signoff's
 rebuilt check compares them on every run.
@@ -180,6 +182,14 @@ datasheet.test           the datasheet's worst and best leakage states in both o
                          missing, empty, header-only, garbled, short of a column or a field,
                          NaN, or without a layout row
 runner.test              ``tests/all.tcl`` on a sample file with one test of each outcome
+examples.test            every example of ``doc/using.rst`` run and compared with the block
+                         that the document shows (numbers within 1%), the inverter's run
+                         against the typical Liberty within 5%, and blocks with a number 1.1%
+                         or 10% off, a word, a line or a word more or less, a missing, doubled
+                         or empty block, an excerpt that its file lacks, runs that exit with an
+                         error, print nothing or lack their tool, a failed or doubled
+                         measurement, a missing deck, Liberty or kit, and delays 4% and 6% off
+                         the Liberty on either side
 tools.test               ``make tools`` with every tool on ``PATH`` and with one missing
 =======================  ===================================================================
 
@@ -187,8 +197,10 @@ The hand calculation takes each device's gate area and overlap from the kit's PS
 (``sg13g2_moshv_parm.lib``, with the geometry scaling of PSP 103), counts the gate-drain overlap twice
 because the drain swings the other way over the edge, lowers the channel charge by the 2 phi_F that the
 surface potential moves over the edge, and adds the extracted wiring on A (the capacitor to Y twice).
-At the typical corner it gives 5.64 fF against 5.71 fF measured. The oxide thicknesses in the model
-agree with the SG13G2 Process Specification, section 2.16.
+At the typical corner it gives 5.64 fF against the 5.72 fF that the typical Liberty gives A
+(``capacitance`` 0.00571755 pF, from ``make test`` at commit e6b8dfb and unchanged at f4e0ec3), the
+figure in the table below. The oxide thicknesses in the model agree with the SG13G2 Process
+Specification, section 2.16.
 
 Figures
 -------

@@ -1,13 +1,18 @@
 Circuits
 ========
 
-The up-shifters move a signal from the 1.2 V domain (VDDL) into a 3.3 V row (VDDH). Both documents
-that we port from are in 130 nm and 0.35 um processes, and their figures did not survive the text
-conversion, so every circuit here is read from the text and sized again for the kit's thick-oxide
-devices. Every device that sees more than 1.32 V between any two terminals is an HV device
-(sg13_hv_nmos, sg13_hv_pmos). An LV device (sg13_lv_nmos, sg13_lv_pmos) is used only where an input
-stage runs from VDDL alone, and no HV PMOS runs from VDDL, because in the VDDH NWell its body would sit
-2 V above its source.
+The up-shifters move a signal from the 1.2 V domain (VDDL) into a 3.3 V row (VDDH). We port them from
+two reference documents. Bi-directional Input/Output Circuits with Integrated Level Shifters for
+Near-threshold Computing gives the cross-coupled and current-mirror shifters (section I, Fig. 1) and
+the single-ended one (section II) in a 130 nm process (section IV-A). Level Shifter Design for Low
+Power Applications gives the conventional, single-supply and contention-mitigated shifters and their
+stacked variants (sections 1 and 2) in a 0.35 um process (section 3). Only the cross-coupled and
+single-ended shifters are drawn so far, and the others are listed in ``signoff/pending``. The figures
+of both documents did not survive the text conversion, so every circuit here is read from the text and
+sized again for the kit's thick-oxide devices. Every device that sees more than 1.32 V between any two
+terminals is an HV device (sg13_hv_nmos, sg13_hv_pmos). An LV device (sg13_lv_nmos, sg13_lv_pmos) is
+used only where an input stage runs from VDDL alone, and no HV PMOS runs from VDDL, because in the VDDH
+NWell its body would sit 2 V above its source.
 
 Every shifter is sized on the schematic to convert with VDDL at 0.95 V over -40 to 125 C and VDDH from
 3.0 to 3.6 V at the ss and sf processes, and is checked at tt and ff too. A shifter converts when X

@@ -30,7 +30,8 @@ First review
    * - 2
      - A ThickGateOx strip 0.43 um wide is left under an LV window 0.43 um from the bottom edge wherever
        no row stands below (signoff's per-cell DRC, the abutment array's edge, a block's outer row).
-       The kit's deck flags TGO.f (0.86).
+       The abutment array is signoff's DRC layout of every row cell placed beside itself and beside
+       the other row cells, in every flip. The kit's deck flags TGO.f (0.86).
      - high
      - LV windows keep 0.86 um from the top and bottom edges and 0.43 um from the sides.
      - signoff drc and abutment on every cell with an LV stage. ts33_lsup_cc_1 passes both, with its

@@ -11,6 +11,9 @@ views and extracted netlists are built output and are never committed. The Liber
 from our own characteriser in `char/`, which simulates the netlists that `signoff extract` writes. The
 committed LEF, Liberty and Verilog are compared with the rebuilt ones on every run.
 
+Every cell LEF places the cell on the site `ts33_site`, which `lef/ts33_site.lef` defines. A tool reads
+it after the kit's technology LEF and before any cell LEF.
+
 ## Cells
 
 | cell | function | state |
@@ -23,14 +26,22 @@ committed LEF, Liberty and Verilog are compared with the rebuilt ones on every r
 | ts33_tap | substrate and NWell ties, row end cap | drawn, with a stated bench in place of logic |
 | ts33_fill_1, _2, _4, _8 | filler | drawn, with a stated bench in place of logic |
 
-Every other cell of the library is still open and listed in `signoff/pending`.
+Every other cell of the library is still open and listed in `signoff/pending`. A tap or a filler has no
+logic to check, so signoff runs a stated bench on it in place of its logic and arc checks: a bench that
+`signoff/ts33.toml` names for the cell, with a written reason, whose rows must hold.
 
 ## Tools
 
-The build needs the ihp-sg13g2 kit under `$PDK_ROOT`, Magic, KLayout, Netgen and ngspice, Tcl 8.6,
-Python 3 with the liberty-parser package from PyPI, and the sign-off command `signoff`. `signoff run signoff/ts33.toml` is the project's sign-off. Only a run whose
-last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, which `make test` prints at the end.
+The build needs the ihp-sg13g2 kit under `$PDK_ROOT`, Magic, KLayout, Netgen, ngspice, OpenROAD for the
+block, Tcl 8.6, Python 3 with the packages liberty-parser and klayout (the KLayout Python module) from
+PyPI, and the sign-off command `signoff`. The examples of `doc/using.rst`, which `make tests` runs, also
+need Yosys and OpenSTA (`sta`). `signoff run signoff/ts33.toml` is the project's sign-off. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list, which `make test` prints at the end.
+
+The make variable `JOBS` sets how many jobs run at once: the ngspice jobs of `make characterise`, and
+in `make test` also the layouts. It defaults to the count that `nproc` prints, for example
+`make test JOBS=2` on a shared machine.
 
 ## Commands
 
@@ -38,14 +49,22 @@ list, which `make test` prints at the end.
 |---|---|
 | `make` | builds every cell's GDS, LEF, extracted netlist, Liberty and Verilog, and the block, under `build/` |
 | `make test` | builds, runs the own tests and `signoff run signoff/ts33.toml`, and prints `signoff/pending` |
+| `make layout` | draws every cell's GDS and LEF under `build/gds` and `build/lef` |
+| `make extract` | writes every cell's extracted netlist to `build/extracted` with `signoff extract` |
+| `make characterise` | writes the Liberty of each corner to `build/lib` |
+| `make views` | builds the GDS, Liberty and Verilog views |
+| `make block` | places and routes the block into `build/block` |
+| `make tests` | runs the own tests, `tclsh tests/all.tcl` |
 | `make views-update` | copies the rebuilt LEF, Liberty and Verilog over the committed ones |
 | `make datasheet` | writes `doc/datasheet.rst` from the Liberty files and signoff's bench figures, after `make test` |
 | `make tools` | stops with the name of any tool or Python package that the build needs and cannot find; every build step runs it first |
+| `make clean` | removes `build/` |
 
 `.ci/run` installs what the build needs, runs with an empty HOME and calls `make test`.
 
 ## Documents
 
+- `doc/using.rst`: the cells in ngspice, OpenSTA and Yosys, with examples that CI runs.
 - `doc/row_template.rst`: the row template's numbers and the rule behind each.
 - `doc/circuits.rst`: the shifters as ported from the reference documents, and their sizes.
 - `doc/datasheet.rst`: area, delay, energy, leakage and bench figures of every cell, generated.
