@@ -51,6 +51,8 @@ internal energy        charge from each supply over the edge's window times its 
 leakage per state      a 10 ns transient sets the state, every node's end value becomes a
                        ``.nodeset``, and ``.op`` at ``reltol`` 1e-6 gives each supply's current;
                        the output must lie within 10% of its rail
+leakage_power          one group per input state, its ``when`` and the state's total over VDDH
+                       and VDDL
 cell_leakage_power     the worst state's total over all supplies
 =====================  ===========================================================================
 
@@ -59,6 +61,22 @@ bistable core is in a known state. Every output must have settled within 10% of 
 next edge, otherwise the job fails. The standing current is taken as a mean because the supply current
 of an idle cell rings by tens of nA from one time step to the next, and a single sample put up to 4 fJ
 of error into one energy entry at the slow corner.
+
+Attributes for users' tools
+---------------------------
+
+Each state's leakage is written as one ``leakage_power`` group holding the total over both supplies,
+as the kit's own Liberty does. We first wrote one group per supply pin, with ``related_pg_pin``, and
+OpenSTA 3.1 then weighed ``cell_leakage_power`` by whatever probability the groups of nonzero value
+left over. With a ``-duty`` of 0 on A it read ts33_lsup_se_1 at 15.5 uW against 2.28 pW.
+
+Every cell with an input in the VDDL domain (the shifters and ts33_isolo_1), and the tap and fill
+cells, carry ``dont_use``, so synthesis never maps 3.3 V logic onto an LV input. Yosys's ``abc`` took
+ts33_isolo_1 as an AND gate with one inverted input before. These cells are placed by name. The
+shifters carry ``is_level_shifter``, ``level_shifter_type`` LH and the input and output voltage
+ranges, with ``level_shifter_data_pin`` on A. ts33_isolo_1 is also an isolation cell:
+``is_isolation_cell``, with ``isolation_cell_enable_pin`` and ``level_shifter_enable_pin`` on ISO and
+``isolation_cell_data_pin`` on A.
 
 Grids and load limits
 ---------------------
@@ -223,6 +241,24 @@ examples.test            every example of ``doc/using.rst`` run and compared wit
                          measurement, a missing deck, Liberty or kit, and delays 4% and 6% off
                          the Liberty on either side
 tools.test               ``make tools`` with every tool on ``PATH`` and with one missing
+load_limits.test         ``max_transition`` and ``max_capacitance`` of both Liberty files
+                         against the slow corner's tables (a limit 1.5% off fails, 0.5% off
+                         passes, another corner's own limit fails, the 40 fF limits written
+                         before, an input without ``max_transition``, transitions that never
+                         reach it, rows and edges in both orders, missing or garbled files),
+                         and ts33_inv_1 and ts33_isolo_1 driven at their limit in a deck of
+                         our own, within 3% of 1.5 ns
+report_power.test        OpenSTA's ``report_power`` leakage for every logic cell in every state,
+                         set by ``-duty`` 0 and 1, against the Liberty's state total within 1%
+                         at every corner, and by ``set_case_analysis`` at the typical corner;
+                         the Liberty as written at f4e0ec3 (one group per supply) fails, a
+                         state scaled by 1.015 or 0.985 fails and by 1.005 or 0.995 passes,
+                         and a missing instance, a garbled line, a warning, an empty log, a
+                         crash and a missing ``sta`` or Liberty fail
+yosys_map.test           ``dont_use`` on every cell with a VDDL-domain input and on tap and
+                         fill; a design mapped by Yosys's ``abc`` with the kit's 1.2 V cells
+                         and ts33 holds no ``dont_use`` cell, while the same design mapped
+                         onto ts33 without ``dont_use`` takes ts33_isolo_1 and fails
 =======================  ===================================================================
 
 The hand calculation takes each device's gate area and overlap from the kit's PSP parameters
@@ -230,23 +266,23 @@ The hand calculation takes each device's gate area and overlap from the kit's PS
 because the drain swings the other way over the edge, lowers the channel charge by the 2 phi_F that the
 surface potential moves over the edge, and adds the extracted wiring on A (the capacitor to Y twice).
 At the typical corner it gives 5.64 fF against the 5.72 fF that the typical Liberty gives A
-(``capacitance`` 0.00571755 pF, from ``make test`` at commit e6b8dfb and unchanged at f4e0ec3), the
+(``capacitance`` 0.00571755 pF, from ``make test`` at commit e6b8dfb and unchanged after 1baa3eb), the
 figure in the table below. The oxide thicknesses in the model agree with the SG13G2 Process
 Specification, section 2.16.
 
 Figures
 -------
 
-ts33_inv_1 at the typical corner, input slew 0.2 ns and load 5 fF, from ``make test`` at commit
-e6b8dfb (``lib/ts33_typ_1p2V_3p3V_25C.lib``):
+ts33_inv_1 at the typical corner, input slew 0.2 ns and load 10 fF (the second slew and load of its
+grid), from ``make views`` after commit 1baa3eb (``lib/ts33_typ_1p2V_3p3V_25C.lib``):
 
 ==================  ========
 figure              value
 ==================  ========
-cell_rise           85.2 ps
-cell_fall           62.5 ps
-rise_transition     66.9 ps
-fall_transition     64.3 ps
+cell_rise           111.3 ps
+cell_fall           88.6 ps
+rise_transition     89.9 ps
+fall_transition     84.3 ps
 input capacitance   5.72 fF
 leakage, A low      0.39 pW
 leakage, A high     0.88 pW

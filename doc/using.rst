@@ -139,12 +139,12 @@ corner lines are replaced by the slow ones above, and its figures compare with t
 
 ::
 
-    ts33_inv_1, input slew 0.2 ns, load 0.005 pF
+    ts33_inv_1, input slew 0.2 ns, load 0.01 pF
     figure           ngspice (ps)  Liberty (ps)
-    cell_fall        62.52         62.52
-    fall_transition  64.30         64.30
-    cell_rise        85.21         85.21
-    rise_transition  66.97         66.90
+    cell_fall        88.57         88.57
+    fall_transition  84.27         84.27
+    cell_rise        111.30        111.30
+    rise_transition  89.93         89.90
 
 The same run by hand, with ``SLEW`` and ``LOAD`` taken from the Liberty's ``index_1`` and ``index_2``
 and written with SPICE's units (``n`` after a slew in ns, ``p`` after a load in pF):
@@ -186,12 +186,12 @@ the input inverter. Its input A swings from 0 to VDDL, so its delays start at 50
 
 ::
 
-    ts33_lsup_cc_1, input slew 0.2 ns, load 0.01 pF
+    ts33_lsup_cc_1, input slew 0.2 ns, load 0.02 pF
     figure           ngspice (ps)  Liberty (ps)
-    cell_rise        240.89        243.01
-    rise_transition  67.21         68.60
-    cell_fall        1965.15       2010.26
-    fall_transition  314.32        307.60
+    cell_rise        277.01        279.00
+    rise_transition  114.29        115.60
+    cell_fall        2051.75       2100.05
+    fall_transition  384.13        380.10
 
 The schematic has no wiring capacitance, so its figures differ from the Liberty's by a few percent.
 Figures that must match the Liberty come from the extracted netlist, as in the inverter's example, and
@@ -272,10 +272,10 @@ delays to be compared, and ``-no_init`` keeps a personal ``~/.sta`` out of the r
        0.0000    0.0000   clock network delay (ideal)
        0.0000    0.0000 v input external delay
        0.0000    0.0000 v a (in)
-       1.9406    1.9406 v shifter/X (ts33_lsup_cc_1)
-       0.1220    2.0626 ^ inverter/Y (ts33_inv_1)
-       0.0000    2.0626 ^ y (out)
-                 2.0626   data arrival time
+       1.9395    1.9395 v shifter/X (ts33_lsup_cc_1)
+       0.1239    2.0634 ^ inverter/Y (ts33_inv_1)
+       0.0000    2.0634 ^ y (out)
+                 2.0634   data arrival time
 
       10.0000   10.0000   clock virtual (rise edge)
        0.0000   10.0000   clock network delay (ideal)
@@ -284,9 +284,9 @@ delays to be compared, and ``-no_init`` keeps a personal ``~/.sta`` out of the r
                 10.0000   data required time
     -------------------------------------------------------------
                 10.0000   data required time
-                -2.0626   data arrival time
+                -2.0634   data arrival time
     -------------------------------------------------------------
-                 7.9374   slack (MET)
+                 7.9366   slack (MET)
 
 
     max_delay/setup group virtual
@@ -294,13 +294,13 @@ delays to be compared, and ``-no_init`` keeps a personal ``~/.sta`` out of the r
                                           Required    Actual
     Endpoint                                 Delay     Delay     Slack
     ------------------------------------------------------------------
-    y (output)                             10.0000    3.4352    6.5648 (MET)
+    y (output)                             10.0000    3.4373    6.5627 (MET)
 
        Internal  Switching    Leakage      Total
           Power      Power      Power      Power (Watts)
     --------------------------------------------
-     3.2533e-06 3.1132e-07 3.1206e-11 3.5646e-06 shifter
-     2.9509e-07 5.4450e-07 1.5173e-12 8.3959e-07 inverter
+     3.2548e-06 3.1132e-07 3.1206e-11 3.5661e-06 shifter
+     2.9258e-07 5.4450e-07 6.3680e-13 8.3708e-07 inverter
     a = 0
        Internal  Switching    Leakage      Total
           Power      Power      Power      Power (Watts)
@@ -315,14 +315,14 @@ delays to be compared, and ``-no_init`` keeps a personal ``~/.sta`` out of the r
      0.0000e+00 0.0000e+00 8.8046e-13 8.8046e-13 inverter
 
 The worst path runs through the shifter's falling edge at both corners. For dynamic power,
-``-activity`` is the number of transitions of the input per clock period. The Liberty gives leakage
-per input state and supply (``leakage_power`` groups with ``when`` and ``related_pg_pin``). To read
-one state, hold the inputs with ``set_case_analysis`` and set their activity to 0, so that the Leakage
-column is that state's leakage summed over VDDH and VDDL, and the other columns are zero. Without a
-state, OpenSTA weights the states by each input's duty, 0.5 unless ``set_power_activity -duty`` gives
-another. That weighting in OpenSTA 3.1 also adds ``cell_leakage_power`` for every supply whose groups
-are all zero, which is VDDL in the inverters, so ts33_inv_1's leakage in the first power report is
-high by its ``cell_leakage_power``. ``set_case_analysis`` gives the state's own figure.
+``-activity`` is the number of transitions of the input per clock period. The Liberty gives one
+``leakage_power`` group per input state, with a ``when`` and the state's total over VDDH and VDDL. To
+read one state, hold the inputs with ``set_case_analysis`` and set their activity to 0, so that the
+Leakage column is that state's leakage and the other columns are zero. Without a state, OpenSTA weights
+the states by each input's duty, 0.5 unless ``set_power_activity -duty`` gives another, as a power
+flow with an activity file does; ``-duty 0`` and ``-duty 1`` give the same figures as the two
+``set_case_analysis`` runs. ``tests/report_power.test`` checks both ways on every cell and state at
+every corner.
 
 Yosys
 -----
@@ -394,4 +394,4 @@ by 1% of the shown value and the spacing between words is free. The test also co
 delays and transitions with the typical Liberty at the same grid point, within 5%, and checks that
 every excerpt above is still in its file. When the Liberty files or the netlists are rebuilt,
 ``tclsh tests/examples.tcl print`` runs every example and prints its block, ready to paste over the one
-here. The outputs shown were printed that way on the build of commit f4e0ec3.
+here. The outputs shown were printed that way on the build of commit f77bb3b.
