@@ -255,6 +255,9 @@ report_power.test        OpenSTA's ``report_power`` leakage for every logic cell
                          state scaled by 1.015 or 0.985 fails and by 1.005 or 0.995 passes,
                          and a missing instance, a garbled line, a warning, an empty log, a
                          crash and a missing ``sta`` or Liberty fail
+liberty_attributes.test  level-shifter and isolation attributes of every cell at every corner
+                         against the characteriser's cell table, and a Liberty without each one
+                         in turn, with one set to false, or as written at f4e0ec3
 yosys_map.test           ``dont_use`` on every cell with a VDDL-domain input and on tap and
                          fill; a design mapped by Yosys's ``abc`` with the kit's 1.2 V cells
                          and ts33 holds no ``dont_use`` cell, while the same design mapped
