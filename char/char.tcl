@@ -205,7 +205,7 @@ proc char::assemble {cells wanted} {
         dict set corner_figures $name $figures
     }
 
-    set slow [limit_corner [dict keys $corner_figures]]
+    set slow [limit_corner [corners $limits]]
     set capacitance [capacitance_limits $cells [dict get $corner_figures $slow] $slow]
     foreach corner [corners $limits] {
         set name [dict get $corner name]

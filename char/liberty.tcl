@@ -35,24 +35,34 @@ proc char::slowest {tables what} {
     return $result
 }
 
+# A state's leakage summed over its supplies
+proc char::state_total {power} {
+    set total 0.0
+    foreach {supply watts} $power {
+        set total [expr {$total + $watts}]
+    }
+    return $total
+}
+
 # Worst leakage state: the state with the greatest total over all supplies
 proc char::worst_state {states what} {
     set totals {}
     foreach {when power} $states {
-        set total 0.0
-        foreach {supply watts} $power {
-            set total [expr {$total + $watts}]
-        }
-        lappend totals $total
+        lappend totals [state_total $power]
     }
     return [greatest $totals $what]
 }
 
-# The corner whose transitions set max_capacitance: the one slow corner of the table
-proc char::limit_corner {names} {
-    set found [lsearch -all -inline -glob $names slow_*]
+# The corner whose transitions set max_capacitance: the one corner of the table at process ss
+proc char::limit_corner {corners} {
+    set found {}
+    foreach corner $corners {
+        if {[dict get $corner process] eq "ss"} {
+            lappend found [dict get $corner name]
+        }
+    }
     if {[llength $found] != 1} {
-        error "max_capacitance is set at the slow corner, but the corners {$names} hold [llength $found] named slow_*"
+        error "max_capacitance is set at the slow corner, but the table holds [llength $found] corners at process ss"
     }
     return [lindex $found 0]
 }
@@ -174,8 +184,8 @@ proc char::table_lines {indent kind template grid table} {
 }
 
 # figures: per cell, a dict of area, leakage {when {supply pW}}, capacitance
-# {pin {rise fall}} and arcs {input {side {output {edge {delay slew energy tables}}}}};
-# limits: max_capacitance per cell and output
+# {pin {rise fall}} and arcs {input {side {output {edge {delay slew energy tables}}}}},
+# each already passed by check_figures; limits: max_capacitance per cell and output
 proc char::library_lines {corner cells figures limits} {
     variable max_transition
     set name ts33_[dict get $corner name]
@@ -241,7 +251,6 @@ proc char::library_lines {corner cells figures limits} {
         if {![dict exists $figures $cell]} {
             error "no figures for $cell at [dict get $corner name]"
         }
-        check_figures $cell [dict get $corner name] [dict get $figures $cell]
         lappend lines {*}[cell_lines $cell [dict get $figures $cell] \
             [expr {[dict exists $limits $cell] ? [dict get $limits $cell] : {}}]]
     }
@@ -364,13 +373,9 @@ proc char::cell_lines {cell figures limits} {
     set states [dict get $figures leakage]
     lappend lines "    cell_leakage_power : [format %.6g [worst_state $states "$cell leakage"]];"
     foreach {vector power} $states {
-        set total 0.0
-        foreach {supply watts} $power {
-            set total [expr {$total + $watts}]
-        }
         lappend lines "    leakage_power () \{" \
             "      when : \"[when_string $vector]\";" \
-            "      value : [format %.6g $total];" \
+            "      value : [format %.6g [state_total $power]];" \
             "    \}"
     }
 

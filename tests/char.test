@@ -334,17 +334,21 @@ test capacitance-limits-short {an output whose every transition stays short of m
     list $status $message
 } -result {1 {ts33_inv_1: no transition of Y at slow reaches max_transition 1.5 ns within the load index, which stops at 0.2 pF}}
 
-test limit-corner-one {the one slow corner sets the limits} -body {
-    char::limit_corner {typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C}
+proc named {args} {
+    lmap {name process} $args {dict create name $name process $process}
+}
+
+test limit-corner-one {the one corner at process ss sets the limits} -body {
+    char::limit_corner [named typ_1p2V_3p3V_25C tt slow_1p08V_3p0V_125C ss]
 } -result slow_1p08V_3p0V_125C
 
-test limit-corner-none {a table without a slow corner fails} -body {
-    char::limit_corner {typ_1p2V_3p3V_25C}
-} -returnCodes error -result {max_capacitance is set at the slow corner, but the corners {typ_1p2V_3p3V_25C} hold 0 named slow_*}
+test limit-corner-none {a table without a corner at process ss fails} -body {
+    char::limit_corner [named typ_1p2V_3p3V_25C tt fast_1p32V_3p6V_m40C ff]
+} -returnCodes error -result {max_capacitance is set at the slow corner, but the table holds 0 corners at process ss}
 
-test limit-corner-two {two slow corners fail} -body {
-    char::limit_corner {slow_1p08V_3p0V_125C slow_1p08V_3p0V_m40C}
-} -returnCodes error -match glob -result {*hold 2 named slow_*}
+test limit-corner-two {two corners at process ss fail} -body {
+    char::limit_corner [named slow_1p08V_3p0V_125C ss slow_1p08V_3p0V_m40C ss]
+} -returnCodes error -result {max_capacitance is set at the slow corner, but the table holds 2 corners at process ss}
 
 test sense-edges {a rising A gives a falling Y in ts33_inv_1} -body {
     list [char::arc_edges ts33_inv_1 A rise] [char::arc_edges ts33_inv_1 A fall] \

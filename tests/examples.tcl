@@ -1,6 +1,8 @@
 # Examples of doc/using.rst against the output that the document shows for each.
 # tclsh tests/examples.tcl print [EXAMPLE...] reprints the blocks from a fresh run, ready to paste.
 
+source [file join [file dirname [file normalize [info script]]] .. char corners.tcl]
+
 namespace eval examples {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable document [file join $root doc using.rst]
@@ -64,13 +66,7 @@ proc examples::read_document {{path ""}} {
     if {$path eq ""} {
         set path $document
     }
-    if {![file readable $path]} {
-        error "no document at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [char::read_file $path document]
 }
 
 # Lines of a text without blank lines at either end

@@ -11,7 +11,7 @@ file delete -force $scratch
 file mkdir $scratch
 
 set corners [lmap corner [char::corners $char::limits] {dict get $corner name}]
-set slow [char::limit_corner $corners]
+set slow [char::limit_corner [char::corners $char::limits]]
 proc built {corner} {
     return [file join $::char::build lib ts33_$corner.lib]
 }
