@@ -79,9 +79,9 @@ views: $(GDS) $(LIBS) $(VERILOG)
 block: $(BLOCK) build/block/ts33_block.gds
 
 # the flow writes the DEF, the database and the netlist together
-$(BLOCK): block/flow.tcl block/ts33_block.v $(GDS) $(LIBS) | tools
+$(BLOCK): block/flow.tcl block/supplies.tcl block/ts33_block.cfg block/ts33_block.v block/ts33_block.sdc $(GDS) $(LIBS) | tools
 	@mkdir -p build/log
-	openroad -exit -no_init block/flow.tcl > build/log/block.log 2>&1 || { tail -30 build/log/block.log; exit 1; }
+	CONFIG=block/ts33_block.cfg openroad -exit -no_init block/flow.tcl > build/log/block.log 2>&1 || { tail -30 build/log/block.log; exit 1; }
 	@test -s build/block/ts33_block.def || { echo "block: no DEF written"; exit 1; }
 
 build/block/ts33_block.gds: $(BLOCK) block/stream.py | tools

@@ -5,28 +5,97 @@ Block
 structural Verilog and instantiates each logic cell by name, and the flow adds the taps and fill cells.
 Today it holds eight lanes from the 1.2 V inputs ``in`` to the 3.3 V outputs ``out``: an up-shifter
 (ts33_lsup_cc_1 for three lanes, ts33_lsup_se_1 for three, and ts33_isolo_1, clamped by the VDDH
-input ``iso``, for two), then ts33_inv_1 and ts33_inv_2. It grows with the library: every new row cell joins it in the step that draws it, and
-signoff's routed check fails when a row cell is missing from the routed block.
+input ``iso``, for two), then ts33_inv_1 and ts33_inv_2. It grows with the library: every new row cell
+joins it in the step that draws it, and signoff's routed check fails when a row cell is missing from the
+routed block.
 
 Flow
 ----
 
-``make block`` runs ``openroad -exit -no_init block/flow.tcl`` from the project's root and then
-``python3 block/stream.py``. The flow reads the kit's technology LEF, ``lef/ts33_site.lef``, the built
-cell LEF in ``build/lef`` and the typical Liberty, and then:
+``block/flow.tcl`` places and routes any netlist of ts33 cells. It runs in OpenROAD from the project's
+root and takes its settings from the file named by ``CONFIG``. ``make block`` runs it on the project's
+own settings, ``block/ts33_block.cfg``, and then ``python3 block/stream.py``::
 
-#. makes seven ts33_site rows, alternating N and FS, in a core of 57.60 by 52.92 um;
+    CONFIG=block/ts33_block.cfg openroad -exit -no_init block/flow.tcl
+
+The flow reads the kit's technology LEF, ``lef/ts33_site.lef``, the cell LEF and the slow Liberty, and
+the kit's slow 1.2 V Liberty for the SDC's driving cells. It then:
+
+#. links the netlist, reads the SDC and notes every instance's cell;
+#. makes the rows asked on the site and row grid (below) and fails when the rows built differ;
 #. places ts33_tap as the end cap of every row and inside the rows with ``tapcell -distance 18``;
-#. builds the supplies with pdngen (below);
-#. places the pins on Metal3 and Metal4, places the cells globally and in detail, and fills every
-   gap with ts33_fill_8, _4, _2 and _1;
-#. routes globally and in detail with ``-or_seed 1`` on one thread, and writes
-   ``build/block/ts33_block.def``, ``.odb`` and ``.v``.
+#. builds the supplies with pdngen and fails unless both VDDL stripes are there (below);
+#. marks the netlist's instances, and every net that reaches a VDDL-related pin, dont_touch;
+#. places the pins on Metal3 and Metal4 and the cells globally, repairs (below), places in detail and
+   fills every gap with ts33_fill_8, _4, _2 and _1;
+#. routes globally and fails on any max_capacitance or max_transition violation left, routes in detail
+   with ``-or_seed 1`` on one thread and fails on any violation the router reports;
+#. fails if an instance of the netlist is gone or has another cell, and writes ``TOP.def``, ``TOP.odb``
+   and ``TOP.v`` into the output folder.
+
+Every failure stops the flow with one line starting ``block:`` and exit status 1.
 
 ``block/stream.py`` reads the DEF in KLayout through the kit's layer map, so the block pins land on
 the kit's pin datatypes, and takes every cell from its own GDS in ``build/gds``. A cell with no GDS is
 an error. The result, ``build/block/ts33_block.gds``, is what signoff's routed check runs the kit's DRC
 and LVS on.
+
+Settings
+--------
+
+The settings file is a Tcl dict of names and values, and a line starting with ``#`` is a comment. Paths
+in it are taken from the file's own folder, except ``out``, which is taken from the folder the flow runs
+in. An unknown or repeated name, a missing file or a value out of range stops the flow.
+
+============  ==========================================================================================
+setting       meaning
+============  ==========================================================================================
+netlist       structural Verilog of ts33 cells, instantiated by name
+top           the module to place and route
+sdc           the block's surroundings: driving cells of its inputs and loads of its outputs
+rows          number of rows
+sites         sites per row (0.48 um each)
+utilisation   share of the core that the netlist's cells fill, from which the sites per row follow;
+              give either this or ``sites``
+margin        space between die and core in um, one value or x and y (default 6.72 and 7.56)
+density       global placement's target density, a fraction or ``uniform`` (the default)
+views         folder holding ``lef/`` and ``lib/`` of ts33 (default ``build``; the project's root
+              holds the committed views)
+out           output folder
+============  ==========================================================================================
+
+OpenROAD snaps a core whose corner is off the site and row grid, and a core that snaps upwards
+loses its top row. The flow therefore rounds each margin up to whole sites (0.48 um) in x and whole
+rows (7.56 um) in y, prints a line when it moved one, and makes the core exactly rows by sites. A
+block asked with margins of 5.0 um gets 5.28 by 7.56 um. With ``utilisation`` the sites per row are
+the fewest that hold the netlist's cells at that share.
+
+To run a block of your own, write its netlist and SDC and a settings file beside them, for example
+``doc/examples/shift_invert.cfg``, and run the flow from the project's root with ``CONFIG`` naming
+that file. ``doc/using.rst`` shows a run.
+
+Repair
+------
+
+The flow checks max_capacitance and max_transition against the slow Liberty
+(``ts33_slow_1p08V_3p0V_125C``), whose limits are the library's tightest, with wire parasitics from
+the kit's LEF resistance and capacitance of Metal2 and Metal3. The SDC decides what drives the inputs.
+In the project's SDC the 1.2 V inputs are driven by the kit's sg13g2_buf_1 at its slow corner (1.08 V,
+125 C, the same VDDL as ours) and ``iso`` by ts33_inv_1, and every output drives 20 fF.
+
+Two kinds of net must never be repaired. Resizing a netlist instance could turn ts33_inv_2 into
+ts33_inv_1, or a shifter into another cell with ``X = A``, and a VDDH buffer on a 1.2 V net would read
+a 1.08 V high as low, because its input switches at 1.32 to 1.39 V at VDDH 3.0 V. So every instance of
+the netlist is dont_touch, and so is every net that reaches a pin whose ``related_power_pin`` is VDDL.
+The flow reads these pins from the Liberty's own text, because OpenSTA keeps no related power pin
+for Tcl. A violation on such a net stops the flow with the net's name.
+
+Every other net over a limit is split. Its loads, taken in order of position, are cut into groups of at
+most half of ts33_inv_2's max_capacitance (0.178 pF at the slow corner), which leaves the other half for
+the group's wire, and each group is fed by a pair of ts33_inv_2 placed at its middle. OpenROAD's
+``repair_design`` would do this with a buffer, but it stops with ``RSZ-0022 no buffers found`` on a
+library without one, and ts33_buf_1 is not built yet. A net whose load is the block's output port
+itself cannot be split, so a port loaded past its driver's limit stops the flow after placement.
 
 Supplies
 --------
@@ -91,6 +160,36 @@ inputs are a garbled COMPONENTS line, a master with no LEF, a wrong COMPONENTS c
 unplaced and a rotated component, a ROW two sites high, a vertical ROW, no ROW, a DEF cut off inside
 COMPONENTS and one cut off after SPECIALNETS, a DEF without END DESIGN, and missing or garbled files.
 One OpenROAD reads every case, each into a chip of its own.
+
+Tests of the flow
+-----------------
+
+``tests/flow.test`` runs the flow's procedures on their own and the whole flow on blocks of our own in
+``tests/cases``, written by ``tests/cases/lanes.tcl``:
+
+==================  ================================================================================
+block               what must happen
+==================  ================================================================================
+block_bus           32 lanes through ts33_isolo_1 at 50% utilisation. ``iso`` drives 32 ISO pins of
+                    9.31 fF, 0.298 pF in all, past ts33_inv_1's 0.178 pF. It is split into groups of
+                    19 and 13 pins, because 19 pins are 0.177 pF and 20 would pass half of
+                    ts33_inv_2's 0.357 pF. The block routes and passes both checks below, and the
+                    utilisation printed equals one worked out from the LEF sizes.
+block_bus_dense     the same at 80% utilisation, which must place, repair and route
+block_margins       12 lanes in six rows of 146 sites with margins of 5.0 um, which must get the six
+                    rows asked
+block_fanout        one 1.2 V input on 24 ts33_lsup_cc_1, 0.32 pF of pins past sg13g2_buf_1's
+                    0.3 pF, which must stop the flow and name the net ``in``
+block_heavy         12 lanes whose outputs each drive 0.5 pF, past ts33_inv_2's limit, which must stop
+                    the flow after placement
+==================  ================================================================================
+
+The same file feeds the floorplan of the old flow (core 70.0 um wide from 5.0 um margins, which
+OpenROAD snaps to five rows) and a row one site short to the rows check, which must fail both. It
+swaps one netlist instance's cell and removes another, which the cell check must name. It also
+tests the settings reader, the grid, the Liberty reader and the reader of ``report_check_types`` on
+files of their own, each with missing, garbled and out-of-range input, and values on both sides of
+each limit.
 
 Figures
 -------

@@ -187,8 +187,10 @@ for each, and no limit was eased.
      - Every netlist instance is dont_touch, and so is every net that reaches a pin whose related power
        pin is VDDL. A violation on such a net fails the block, and after repair every instance must
        keep its own cell.
-     - the block flow's own test of a block whose VDDL-domain net is over its limit, which must fail.
-       Not built yet, pending as ``plan:block:repair_limits``.
+     - ``flow-fanout`` in ``tests/flow.test``: one 1.2 V input on 24 shifters, over the limit of its
+       driving cell, stops the flow with the net's name. ``protect``, ``masters-swapped`` and
+       ``masters-gone`` in the same file cover the dont_touch marks and the check of every
+       instance's cell.
    * - 2
      - ts33_bidir_1 can drive PAD while VDDL is off or not yet up. Every VDDL signal then sits at 0 V,
        EN = 0 means drive, and a current-mirror LS2 with both inputs at 0 V rests on a balance of

@@ -382,8 +382,46 @@ cannot be used``. Mapping logic onto ts33 needs the buffer and the ties, which a
 OpenROAD
 --------
 
-Placing and routing ts33 rows in OpenROAD gets a section of its own here with the block-flow work, and
-``doc/block.rst`` describes the flow that builds the library's own block.
+``block/flow.tcl`` places and routes a netlist of ts33 cells on ts33 rows. It takes its settings from a
+file named by ``CONFIG``, a Tcl dict that names the netlist, its top module, an SDC, the number of rows
+and either the sites per row or the utilisation. This one places ``shift_invert`` in two rows at 20%
+utilisation:
+
+.. lines of doc/examples/shift_invert.cfg
+
+::
+
+    netlist      shift_invert.v
+    top          shift_invert
+    sdc          shift_invert.sdc
+    rows         2
+    utilisation  0.2
+    views        ../../build
+    out          build/examples/shift_invert
+
+The flow runs from the project's root and prints its own lines starting with ``block:`` among
+OpenROAD's log, so the example keeps the log in a file and shows those lines:
+
+.. lines of doc/examples/shift_invert_block.sh
+
+::
+
+    if ! CONFIG=doc/examples/shift_invert.cfg openroad -exit -no_init -no_splash block/flow.tcl \
+            > build/examples/shift_invert_block.log 2>&1; then
+
+Run it with ``sh doc/examples/shift_invert_block.sh``:
+
+.. output of doc/examples/shift_invert_block.sh
+
+::
+
+    block: 2 rows of 50 sites, 2 netlist instances at 20.0% of the core
+    block: 0 ts33_inv_2 pairs from repair, 1 nets to VDDL-related pins left as drawn
+
+The routed block is ``build/examples/shift_invert/shift_invert.def``, with ``.odb`` and ``.v`` beside it.
+A net that reaches a shifter's ``A`` is a 1.2 V net, which the flow never buffers, so if the SDC's
+driver of ``a`` could not drive it within the slow Liberty's limits, the flow would stop and name ``a``.
+``doc/block.rst`` gives every setting, the repair and the checks.
 
 Keeping the outputs current
 ---------------------------

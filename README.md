@@ -53,7 +53,7 @@ in `make test` also the layouts. It defaults to the count that `nproc` prints, f
 | `make extract` | writes every cell's extracted netlist to `build/extracted` with `signoff extract` |
 | `make characterise` | writes the Liberty of each corner to `build/lib` |
 | `make views` | builds the GDS, Liberty and Verilog views |
-| `make block` | places and routes the block into `build/block` |
+| `make block` | places and routes the project's block into `build/block`; `CONFIG=SETTINGS openroad -exit -no_init block/flow.tcl` does the same for a block of your own (`doc/block.rst`) |
 | `make tests` | runs the own tests, `tclsh tests/all.tcl` |
 | `make views-update` | copies the rebuilt LEF, Liberty and Verilog over the committed ones |
 | `make datasheet` | writes `doc/datasheet.rst` from the Liberty files and signoff's bench figures, after `make test` |
@@ -64,10 +64,10 @@ in `make test` also the layouts. It defaults to the count that `nproc` prints, f
 
 ## Documents
 
-- `doc/using.rst`: the cells in ngspice, OpenSTA and Yosys, with examples that CI runs.
+- `doc/using.rst`: the cells in ngspice, OpenSTA, Yosys and OpenROAD, with examples that CI runs.
 - `doc/row_template.rst`: the row template's numbers and the rule behind each.
 - `doc/circuits.rst`: the shifters as ported from the reference documents, and their sizes.
 - `doc/datasheet.rst`: area, delay, energy, leakage and bench figures of every cell, generated.
 - `doc/characterisation.rst`: how the Liberty files are made and tested.
-- `doc/block.rst`: the block placed and routed on ts33 rows.
+- `doc/block.rst`: the block flow, its settings, repair and checks, and the project's block.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the run that covers each.
