@@ -195,23 +195,39 @@ proc defcheck::vddl_reach {layout} {
             lappend failures [list $name $problem]
         }
 
-        # stripe over the rail
+        # A stripe must reach the rail at both ends, over the row's first and
+        # last cells, or over its edges when it holds none.
         if {![dict get $layout vddl]} {
             lappend failures [list $name "no special net VDDL"]
             continue
         }
         set bottom [expr {$y + round($rail_bottom * $units)}]
         set top [expr {$y + round($rail_top * $units)}]
-        set reached 0
-        foreach box [dict get $layout stripes] {
-            lassign $box x1 y1 x2 y2
-            if {$x1 < $right && $x2 > $left && $y1 < $top && $y2 > $bottom} {
-                set reached 1
-                break
+        set first [list $left [expr {$left + 1}]]
+        set last [list [expr {$right - 1}] $right]
+        if {[llength $cells] > 0} {
+            set first [lrange [lindex [lsort -integer -index 0 $cells] 0] 0 1]
+            set last [lrange [lindex [lsort -integer -index 1 $cells] end] 0 1]
+        }
+        set missing {}
+        foreach side {left right} span [list $first $last] {
+            lassign $span low high
+            set reached 0
+            foreach box [dict get $layout stripes] {
+                lassign $box x1 y1 x2 y2
+                if {$x1 < $high && $x2 > $low && $y1 < $top && $y2 > $bottom} {
+                    set reached 1
+                    break
+                }
+            }
+            if {!$reached} {
+                lappend missing $side
             }
         }
-        if {!$reached} {
-            lappend failures [list $name "no VDDL Metal2 stripe over the rail"]
+        if {[llength $missing] == 2} {
+            lappend failures [list $name "no VDDL Metal2 stripe over the rail at either end"]
+        } elseif {[llength $missing] == 1} {
+            lappend failures [list $name "no VDDL Metal2 stripe over the rail at its $missing end"]
         }
     }
     return $failures
@@ -310,7 +326,7 @@ proc defcheck::check {path {lefs {}}} {
         lappend lines "vddl_reach    cannot run: $failures"
         set status 1
     } elseif {[llength $failures] == 0} {
-        lappend lines "vddl_reach    pass  $rows of $rows rows whole and reached by a stripe"
+        lappend lines "vddl_reach    pass  $rows of $rows rows whole and reached by a stripe at both ends"
     } else {
         set failing [llength [lsort -unique [lmap failure $failures {lindex $failure 0}]]]
         lappend lines "vddl_reach    FAIL  $failing of $rows rows broken or not reached, first [join [lindex $failures 0] {: }]"

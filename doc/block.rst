@@ -70,8 +70,9 @@ It prints one line a check and exits 1 when a check fails or cannot run.
 check             passes when
 ================  ==============================================================================
 vddl_reach        every row is covered by placed cells from its first to its last site, with no
-                  gap or overlap, and a Metal2 wire of VDDL overlaps the row's rail, 3.56 to
-                  4.00 um above the row's origin
+                  gap or overlap, and Metal2 wires of VDDL overlap the row's rail, 3.56 to
+                  4.00 um above the row's origin, over its first cell and over its last cell
+                  (the end caps), so that the rail is fed from both ends
 tap_distance      every point of every placed cell other than ts33_tap lies within 18 um of a
                   ts33_tap in its own row, and the block holds a cell other than taps and
                   ts33_fill cells
@@ -84,13 +85,23 @@ from the components listed, and a DEF without UNITS, so the script checks these 
 
 ``tests/block.test`` runs both checks on the routed block, and on small DEF cases in ``tests/cases`` and
 variants of them: a stripe that stops one row short, a row with a one-site gap, two cells on the same
-sites, a block whose only special net is VDDH, a DEF without SPECIALNETS, cells at 18.5, 18.0 and 17.5
-um from their tap, two cells at unequal distances in both orders, a cell between taps whose middle is
-farther than its edges, a row with no tap, an empty block and a row of only taps and fill. The broken
-inputs are a garbled COMPONENTS line, a master with no LEF, a wrong COMPONENTS count, no UNITS, an
-unplaced and a rotated component, a ROW two sites high, a vertical ROW, no ROW, a DEF cut off inside
-COMPONENTS and one cut off after SPECIALNETS, a DEF without END DESIGN, and missing or garbled files.
-One OpenROAD reads every case, each into a chip of its own.
+sites, a block whose only special net is VDDH, a DEF without SPECIALNETS, stripes over both end-cap
+columns, over the left or the right end caps only, stripes of which the left or the right stops one row
+short, stripes over the inner cells only, cells at 18.5, 18.0 and 17.5 um from their tap, two cells at
+unequal distances in both orders, a cell between taps whose middle is farther than its edges, a row with
+no tap, an empty block and a row of only taps and fill. ``tests/cases/vddl_one_end.def`` is the flow of
+b11ee34 at a core 69.60 um wide, placed and filled but not routed, where pdngen built the left stripe
+only. Its generator is ``tests/cases/vddl_one_end.tcl``, and vddl_reach must fail every row of it at the
+right end. The broken inputs are a garbled COMPONENTS line, a master with no LEF, a wrong COMPONENTS
+count, no UNITS, an unplaced and a rotated component, a ROW two sites high, a vertical ROW, no ROW, a
+DEF cut off inside COMPONENTS and one cut off after SPECIALNETS, a DEF without END DESIGN, and missing
+or garbled files. One OpenROAD reads every case, each into a chip of its own. ``tests/supplies.test``
+lays out the flow's floorplan, rows and end caps at every core width from 38.40 to 134.40 um in steps of
+0.48 um, seven rows high, and at every third width one, three and twelve rows high, all in one OpenROAD,
+and runs ``block::supplies`` and ``block::check_vddl_stripes`` on each. It fails naming every width that
+loses a stripe. It also edits the stripes of the 69.60 um block to test the check: one stripe only, left
+or right, stripes that stop 0.01 um short of the outer rails, a stripe without vias, a missing end cap,
+and the DEF case above.
 
 Figures
 -------

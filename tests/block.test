@@ -11,7 +11,10 @@ file delete -force $scratch
 file mkdir $scratch
 set tech [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 set site [file join $root lef ts33_site.lef]
-set case_lefs [list $tech $site {*}[lmap cell {ts33_tap ts33_inv_1 ts33_fill_1 ts33_fill_2} {
+set case_lefs [list $tech $site {*}[lmap cell {
+    ts33_tap ts33_inv_1 ts33_inv_2 ts33_isolo_1 ts33_lsup_cc_1 ts33_lsup_se_1
+    ts33_fill_1 ts33_fill_2 ts33_fill_4 ts33_fill_8
+} {
     file join $root lef $cell.lef
 }]]
 set routed_lefs [list $tech $site {*}[lsort [glob -directory [file join $root build lef] ts33_*.lef]]]
@@ -149,7 +152,7 @@ remote_test routed-taps {every cell of the routed block is within 18 um of a tap
 
 remote_test vddl-short-stripe {a stripe that stops one row short leaves that row's rail unreached} {
     defcheck::vddl_reach [defcheck::load $cases/vddl_short_stripe.def]
-} -result {{ROW_2 {no VDDL Metal2 stripe over the rail}}}
+} -result {{ROW_2 {no VDDL Metal2 stripe over the rail at either end}}}
 
 remote_test vddl-row-gap {a one-site gap breaks the rail of its row only} {
     defcheck::vddl_reach [defcheck::load $cases/vddl_row_gap.def]
@@ -158,7 +161,7 @@ remote_test vddl-row-gap {a one-site gap breaks the rail of its row only} {
 variant overlap "( 3840 7560 ) FS" "( 3360 7560 ) FS"
 remote_test vddl-overlap {two cells on the same sites are an overlap} {
     defcheck::vddl_reach [defcheck::load $scratch/overlap.def]
-} -result {{ROW_1 {inv_1_b overlaps its left neighbour by 0.48 um}} {ROW_2 {no VDDL Metal2 stripe over the rail}}}
+} -result {{ROW_1 {inv_1_b overlaps its left neighbour by 0.48 um}} {ROW_2 {no VDDL Metal2 stripe over the rail at either end}}}
 
 remote_test vddl-none {a block whose only special net is VDDH fails the rail check} {
     defcheck::check $cases/vddl_none.def
@@ -168,6 +171,46 @@ scratch_case no_specialnets [regsub {SPECIALNETS.*END SPECIALNETS\n} $short_stri
 remote_test vddl-no-specialnets {a DEF without SPECIALNETS has no VDDL net, so no row is reached} {
     defcheck::vddl_reach [defcheck::load $scratch/no_specialnets.def]
 } -result {{ROW_0 {no special net VDDL}} {ROW_1 {no special net VDDL}} {ROW_2 {no special net VDDL}}}
+
+set left_stripe "+ ROUTED Metal2 440 + SHAPE STRIPE ( 960 0 ) ( 960 15120 )"
+set right_stripe "\n      NEW Metal2 440 + SHAPE STRIPE ( 6720 0 ) ( 6720 15120 )"
+variant both_whole "( 960 15120 )" "( 960 22680 )" "( 6720 15120 )" "( 6720 22680 )"
+remote_test vddl-both-ends {stripes over both end-cap columns from the bottom to the top reach every row at both ends} {
+    defcheck::vddl_reach [defcheck::load $scratch/both_whole.def]
+} -result {}
+
+variant left_only "( 960 15120 )" "( 960 22680 )" $right_stripe ""
+remote_test vddl-left-only {a stripe over the left end caps only leaves every row unreached at its right end} {
+    defcheck::vddl_reach [defcheck::load $scratch/left_only.def]
+} -result {{ROW_0 {no VDDL Metal2 stripe over the rail at its right end}} {ROW_1 {no VDDL Metal2 stripe over the rail at its right end}} {ROW_2 {no VDDL Metal2 stripe over the rail at its right end}}}
+
+variant right_only "$left_stripe$right_stripe" "+ ROUTED Metal2 440 + SHAPE STRIPE ( 6720 0 ) ( 6720 22680 )"
+remote_test vddl-right-only {a stripe over the right end caps only leaves every row unreached at its left end} {
+    defcheck::vddl_reach [defcheck::load $scratch/right_only.def]
+} -result {{ROW_0 {no VDDL Metal2 stripe over the rail at its left end}} {ROW_1 {no VDDL Metal2 stripe over the rail at its left end}} {ROW_2 {no VDDL Metal2 stripe over the rail at its left end}}}
+
+variant right_short "( 960 15120 )" "( 960 22680 )"
+remote_test vddl-right-short {a right stripe that stops one row short leaves that row unreached at its right end} {
+    defcheck::vddl_reach [defcheck::load $scratch/right_short.def]
+} -result {{ROW_2 {no VDDL Metal2 stripe over the rail at its right end}}}
+
+variant left_short "( 6720 15120 )" "( 6720 22680 )"
+remote_test vddl-left-short {a left stripe that stops one row short leaves that row unreached at its left end} {
+    defcheck::vddl_reach [defcheck::load $scratch/left_short.def]
+} -result {{ROW_2 {no VDDL Metal2 stripe over the rail at its left end}}}
+
+variant inner "( 960 0 ) ( 960 15120 )" "( 2880 0 ) ( 2880 22680 )" "( 6720 0 ) ( 6720 15120 )" "( 4800 0 ) ( 4800 22680 )"
+remote_test vddl-inner {stripes over the inner cells but not the end caps reach no row at either end} {
+    defcheck::vddl_reach [defcheck::load $scratch/inner.def]
+} -result {{ROW_0 {no VDDL Metal2 stripe over the rail at either end}} {ROW_1 {no VDDL Metal2 stripe over the rail at either end}} {ROW_2 {no VDDL Metal2 stripe over the rail at either end}}}
+
+remote_test vddl-one-end {the flow of b11ee34 at a core 69.60 um wide feeds every row from its left end only} {
+    defcheck::vddl_reach [defcheck::load $cases/vddl_one_end.def]
+} -result [lmap row {0 1 2 3 4 5 6} {list ROW_$row {no VDDL Metal2 stripe over the rail at its right end}}]
+
+remote_test check-one-end {the block fed from one end fails the rail check naming the end, and passes the tap check} {
+    defcheck::check $cases/vddl_one_end.def
+} -match glob -result {1 {{vddl_reach    FAIL  7 of 7 rows broken or not reached, first ROW_0: no VDDL Metal2 stripe over the rail at its right end} {tap_distance  pass  *}}}
 
 # tap distance
 
@@ -205,7 +248,7 @@ remote_test taps-empty {a block with no components fails both checks} {
 
 remote_test taps-fill-only {a whole row of taps and fill has nothing to measure and fails the tap check} {
     defcheck::check $cases/taps_fill_only.def
-} -result {1 {{vddl_reach    pass  1 of 1 rows whole and reached by a stripe} {tap_distance  FAIL  no cell other than ts33_tap and fill in the block}}}
+} -result {1 {{vddl_reach    pass  1 of 1 rows whole and reached by a stripe at both ends} {tap_distance  FAIL  no cell other than ts33_tap and fill in the block}}}
 
 # one OpenROAD for every remote test
 set results [file join $scratch results.tcl]

@@ -1,4 +1,4 @@
-# a whole row of end caps and fill, with no other cell whose distance to a tap could be measured
+# a whole row of end caps and fill, with no other cell whose distance to a tap could be measured, and a VDDL stripe over each end cap
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
@@ -15,6 +15,7 @@ COMPONENTS 5 ;
 END COMPONENTS
 SPECIALNETS 1 ;
     - VDDL ( * VDDL ) + USE POWER
-      + ROUTED Metal2 440 + SHAPE STRIPE ( 960 0 ) ( 960 7560 ) ;
+      + ROUTED Metal2 440 + SHAPE STRIPE ( 960 0 ) ( 960 7560 )
+      NEW Metal2 440 + SHAPE STRIPE ( 4800 0 ) ( 4800 7560 ) ;
 END SPECIALNETS
 END DESIGN

@@ -1,4 +1,4 @@
-# ROW_1 leaves one empty site between its inverter and its right end cap, which cuts its VDDL rail in two
+# ROW_1 leaves one empty site between its inverter and its right end cap, which cuts its VDDL rail in two (the right VDDL stripe lies over both rows' right end caps)
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
@@ -17,6 +17,7 @@ COMPONENTS 6 ;
 END COMPONENTS
 SPECIALNETS 1 ;
     - VDDL ( * VDDL ) + USE POWER
-      + ROUTED Metal2 440 + SHAPE STRIPE ( 960 0 ) ( 960 15120 ) ;
+      + ROUTED Metal2 440 + SHAPE STRIPE ( 960 0 ) ( 960 15120 )
+      NEW Metal2 440 + SHAPE STRIPE ( 5040 0 ) ( 5040 15120 ) ;
 END SPECIALNETS
 END DESIGN
