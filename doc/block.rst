@@ -100,11 +100,14 @@ itself cannot be split, so a port loaded past its driver's limit stops the flow 
 Supplies
 --------
 
+``block/supplies.tcl`` builds the supplies with pdngen once the rows carry their end caps.
+
 ========  =========================================================================================
 net       wiring
 ========  =========================================================================================
-VDDH      Metal1 follow-pin rails, Metal4 stripes 1.0 um wide at 14.4 um pitch, Metal5 stripes
-VSS       the same, on the other rails and stripes
+VDDH      Metal1 follow-pin rails, Metal4 stripes 1.0 um wide at 14.4 um pitch, Metal5 stripes 1.0 um
+          wide at 10.08 um pitch
+VSS       the same, on the other rails, with its Metal4 stripes 7.2 um from VDDH's
 VDDL      the cells' own Metal2 rails, abutted along each filled row; one Metal2 stripe 0.44 um wide
           over the end-cap column at each row end, from the bottom to the top of the block, joined to
           Metal5 VDDL stripes
@@ -114,6 +117,18 @@ OpenROAD does not route a secondary supply to cell pins, so VDDL reaches the cel
 That is why every row cell carries the rail and why every row must be filled without a gap. The Metal2
 stripes are drawn with ``-extend_to_boundary``, because pdngen otherwise trims a stripe to its
 outermost via, which left the outer rows of a seven-row block without VDDL (design review, finding 1).
+
+Each Metal2 stripe reaches Metal5 through a via stack, which needs the Metal4 above it free. pdngen
+drops a stripe whose vias are all obstructed, and says so only in ``pdngen -failed_via_report``. With
+Metal4 stripes at a fixed offset from the core's left edge, one of them lay over the right stack at 65
+of 201 core widths from 38.4 to 134.4 um in seven rows (for example 69.6 um, where the VSS stripe
+covers 74.38 to 75.38 um and the VDDL stripe 75.14 to 75.58 um), so the right stripe was missing and
+every row was fed from its left end only. The Metal4 stripes are now spread evenly between the two
+end-cap columns, centred in the core on the 0.48 um track grid, so the nearest one is at least 1.46 um
+from a VDDL stripe, where 0.96 um blocks its vias. The Metal5 stripes are centred in the core on the
+0.42 um grid, 3.36 um apart, and may close up to 2 um in a block of one row. After pdngen the flow
+fails unless a Metal2 VDDL stripe lies over each end-cap column, covers every row's rail and has a
+via to a Metal5 VDDL stripe.
 
 tapcell staggers its taps between rows, so an interior row gets a tap only every second distance. With
 ``-distance 18`` the widest space between taps in a row is 32.64 um, and no point of a cell lies more
