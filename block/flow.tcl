@@ -16,6 +16,17 @@ namespace eval block {
 }
 source [file join $block::root block supplies.tcl]
 
+# The text of a file, or an error naming what it is
+proc block::read_text {path what} {
+    if {![file isfile $path]} {
+        error "$what $path does not exist"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Settings
 
 # The settings file is a Tcl dict, with lines starting with # taken as comments.
@@ -23,12 +34,7 @@ source [file join $block::root block supplies.tcl]
 # folder the flow runs in, as build/ is.
 proc block::settings {path} {
     variable settings_keys
-    if {![file isfile $path]} {
-        error "settings $path do not exist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path settings]
     set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {[catch {dict size $text}] || [llength $text] % 2 != 0} {
         error "settings $path are not a Tcl dict of names and values"
@@ -102,12 +108,7 @@ proc block::settings {path} {
 # Pin attributes of a Liberty as a dict cell -> pin -> attribute -> value, read from the
 # library's own text, because OpenSTA keeps no related_power_pin for Tcl
 proc block::liberty_pins {path} {
-    if {![file isfile $path]} {
-        error "Liberty $path does not exist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path Liberty]
     set pins [dict create]
     set depth 0
     set cell ""
@@ -227,26 +228,22 @@ proc block::check_rows {grid} {
 # dont_touch: repair must neither resize a row cell nor buffer a 1.2 V net with a
 # VDDH cell. Returns the VDDL nets.
 proc block::protect {vddl_pins} {
-    set block [ord::get_db_block]
     set nets {}
-    foreach inst [$block getInsts] {
+    foreach inst [[ord::get_db_block] getInsts] {
+        $inst setDoNotTouch 1
         set master [[$inst getMaster] getName]
         foreach pair $vddl_pins {
             lassign $pair cell pin
             if {$cell eq $master} {
                 set net [[$inst findITerm $pin] getNet]
                 if {$net ne "NULL"} {
+                    $net setDoNotTouch 1
                     lappend nets [$net getName]
                 }
             }
         }
     }
-    set nets [lsort -unique $nets]
-    set_dont_touch [get_cells *]
-    if {[llength $nets] > 0} {
-        set_dont_touch [get_nets $nets]
-    }
-    return $nets
+    return [lsort -unique $nets]
 }
 
 # Every instance's master, as a dict
@@ -308,10 +305,7 @@ proc block::parse_violations {text} {
 # The violations in the design now, each with its net: {check pin limit value net}
 proc block::violations {scratch} {
     report_check_types -max_slew -max_capacitance -violators -digits 4 > $scratch
-    set channel [open $scratch]
-    set text [read $channel]
-    close $channel
-    set violations [parse_violations $text]
+    set violations [parse_violations [read_text $scratch "report_check_types' report"]]
     set counted [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]}]
     if {$counted != [llength $violations]} {
         error "report_check_types lists [llength $violations] violations, OpenSTA counts $counted"
@@ -447,12 +441,7 @@ proc block::check_limits {kind scratch} {
 # The detailed router's report holds no violation. The router writes it even when
 # it is clean.
 proc block::check_route {markers} {
-    if {![file isfile $markers]} {
-        error "routing: the router wrote no report $markers"
-    }
-    set channel [open $markers]
-    set text [read $channel]
-    close $channel
+    set text [read_text $markers "routing: the router's report"]
     set count [regexp -all -line {^\s*violation type:} $text]
     if {$count > 0} {
         error "routing: $count violations left, listed in $markers"

@@ -46,7 +46,7 @@ test settings-project {the project's settings give its block and paths from thei
 
 test settings-absent {settings that are not there are an error} -body {
     block::settings [file join $scratch absent.cfg]
-} -returnCodes error -match glob -result {settings */absent.cfg do not exist}
+} -returnCodes error -match glob -result {settings */absent.cfg does not exist}
 
 test settings-not-dict {settings that are not a Tcl dict are an error} -body {
     settings_case open "rows \{7\n"
@@ -248,7 +248,7 @@ test route-garbled {a report that is neither empty nor a list of violations fail
 
 test route-absent {a missing report fails} -body {
     block::check_route [file join $scratch absent.rpt]
-} -returnCodes error -match glob -result {routing: the router wrote no report */absent.rpt}
+} -returnCodes error -match glob -result {routing: the router's report */absent.rpt does not exist}
 
 # OpenROAD
 
