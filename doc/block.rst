@@ -220,19 +220,21 @@ each limit.
 Figures
 -------
 
-From ``make test`` in ``.ci/run`` at commit d5ae9a5, on 8 cores:
+From ``make test`` in ``.ci/run`` on a clean clone at commit 58cb519, on 8 cores:
 
 ==========================  ==============================================================
 figure                      value
 ==========================  ==============================================================
 die                         71.04 by 68.04 um
-core                        57.60 by 52.92 um, seven rows
-instances                   133: 8 ts33_inv_1, 8 ts33_inv_2, 3 ts33_lsup_cc_1,
+core                        57.60 by 52.92 um, seven rows of 120 sites
+instances                   134: 8 ts33_inv_1, 8 ts33_inv_2, 3 ts33_lsup_cc_1,
                             3 ts33_lsup_se_1, 2 ts33_isolo_1, 27 ts33_tap (14 end caps),
-                            82 fill (52 _8, 13 _4, 10 _2, 7 _1)
+                            83 fill (52 _8, 14 _4, 6 _2, 11 _1)
 utilisation                 28.2% logic cells, 41.1% with the taps
+repair                      no net over a limit, so no ts33_inv_2 pair
+nets to VDDL-related pins   8, left as drawn
 detailed routing            0 violations
-worst tap distance          16.32 um (a filler in row 3)
-routed check                DRC clean, LVS 108 devices match
-block stage                 6 s (OpenROAD on one thread)
+worst tap distance          16.32 um (drive_1)
+routed check                DRC clean, LVS 128 devices match
+block stage                 4 s (OpenROAD on one thread)
 ==========================  ==============================================================
