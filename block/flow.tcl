@@ -238,12 +238,22 @@ proc block::protect {vddl_pins} {
                 set net [[$inst findITerm $pin] getNet]
                 if {$net ne "NULL"} {
                     $net setDoNotTouch 1
-                    lappend nets [$net getName]
+                    lappend nets $net
                 }
             }
         }
     }
-    return [lsort -unique $nets]
+
+    # Every ts33 output swings to VDDH, so only a block input may drive a 1.2 V net.
+    foreach net [lsort -unique $nets] {
+        foreach iterm [$net getITerms] {
+            if {[$iterm isOutputSignal]} {
+                error "netlist: net [$net getName] reaches a VDDL-related pin but is driven by\
+                    [[$iterm getInst] getName]/[[$iterm getMTerm] getName], a VDDH output"
+            }
+        }
+    }
+    return [lsort -unique [lmap net $nets {$net getName}]]
 }
 
 # Every instance's master, as a dict
@@ -438,6 +448,23 @@ proc block::check_limits {kind scratch} {
     }
 }
 
+# Every filled row is a Metal2 VDDL rail, so a signal on Metal2, the lowest
+# vertical layer, cannot cross a row, and the detailed router can spend tens of
+# passes mending a short through a rail. Signals route on Metal3 to Metal5.
+proc block::route_global {} {
+    set_routing_layers -signal Metal3-Metal5
+    global_route
+}
+
+# Detailed routing, within a number of passes when one is given, and its report checked
+proc block::route_detailed {out {passes ""}} {
+    set markers [file join $out route_drc.rpt]
+    file delete $markers
+    set limit [expr {$passes eq "" ? {} : [list -droute_end_iter $passes]}]
+    detailed_route -or_seed 1 -verbose 0 -output_drc $markers {*}$limit
+    check_route $markers
+}
+
 # The detailed router's report holds no violation. The router writes it even when
 # it is clean.
 proc block::check_route {markers} {
@@ -524,12 +551,9 @@ proc block::run {settings} {
     check_placement -verbose
 
     # routing
-    global_route
+    route_global
     check_limits -global_routing $scratch
-    set markers [file join $out route_drc.rpt]
-    file delete $markers
-    detailed_route -or_seed 1 -verbose 0 -output_drc $markers
-    check_route $markers
+    route_detailed $out
     check_masters $netlist routing
 
     set core [expr {([lindex [dict get $grid core] 2] - $left) * ([lindex [dict get $grid core] 3] - $bottom) / 1e6}]

@@ -25,11 +25,13 @@ the kit's slow 1.2 V Liberty for the SDC's driving cells. It then:
 #. makes the rows asked on the site and row grid (below) and fails when the rows built differ;
 #. places ts33_tap as the end cap of every row and inside the rows with ``tapcell -distance 18``;
 #. builds the supplies with pdngen and fails unless both VDDL stripes are there (below);
-#. marks the netlist's instances, and every net that reaches a VDDL-related pin, dont_touch;
+#. marks the netlist's instances, and every net that reaches a VDDL-related pin, dont_touch, and fails
+   when such a net is driven by a ts33 output, since every one swings to VDDH;
 #. places the pins on Metal3 and Metal4 and the cells globally, repairs (below), places in detail and
    fills every gap with ts33_fill_8, _4, _2 and _1;
-#. routes globally and fails on any max_capacitance or max_transition violation left, routes in detail
-   with ``-or_seed 1`` on one thread and fails on any violation the router reports;
+#. routes signals on Metal3 to Metal5 (below), globally first, and fails on any max_capacitance or
+   max_transition violation left, then in detail with ``-or_seed 1`` on one thread, and fails on any
+   violation the router reports;
 #. fails if an instance of the netlist is gone or has another cell, and writes ``TOP.def``, ``TOP.odb``
    and ``TOP.v`` into the output folder.
 
@@ -134,6 +136,56 @@ tapcell staggers its taps between rows, so an interior row gets a tap only every
 ``-distance 18`` the widest space between taps in a row is 32.64 um, and no point of a cell lies more
 than 16.32 um from a tap.
 
+Routing near the VDDL rail
+--------------------------
+
+Every filled row is a continuous Metal2 VDDL rail, 3.56 to 4.00 um above the row's origin, and Metal2 is
+the kit's lowest vertical layer, so a signal can never cross a row on Metal2. The global router's cells
+are 7.2 um (15 Metal2 pitches) and the rows 7.56 um high, so a rail lies inside a global-routing cell.
+The rails cut that cell's Metal2 capacity, but its guides cannot say on which side of a rail a pin lies.
+The detailed router therefore often draws a short Metal2 wire straight through a rail and mends it
+later. Usually that takes one to three passes. Now and then one two-pin net keeps its short for about
+30 passes, until the router moves the crossing to Metal4 with a Via3 at each end, and most of the time
+goes into the router's passes on "stubborn tiles", 5 to 18 s each. How long routing takes depends on
+where the placement puts such a net, not on the number of cells.
+
+We routed 161 placed blocks with the flow of commit b11ee34, changing only the netlist, the rows, the
+core width and the placement density (in OpenROAD 26Q2 on one thread, ``-or_seed 1``; these runs
+were scripts outside the repository). The netlists were 12 and 50 lanes like the project's block, and
+chains of the five logic cells drawn with a fixed seed. Five blocks needed more than eight passes: one
+of 137 blocks of 36 cells, and two each of 12 blocks of 96 and of 150 cells. Of the 1233 violations
+after the first pass, 1214 were Metal2 shorts or spacing errors at a VDDL rail, and only two lay near
+an end-cap stripe. Each block below was routed twice, with the same passes and routes both times.
+
+=================  =====  ==============  ============  ======  ===============  ======
+block              cells  rows x core um  routing (s)   passes  Metal3-Metal5    passes
+                                                                (s)
+=================  =====  ==============  ============  ======  ===============  ======
+ts33_block         24     7 x 57.60       3.1, 3.6      3       2.8, 1.9         1
+random, seed 17    36     7 x 57.60       57.5, 79.1    32      3.1, 3.2         2
+random, seed 1     96     12 x 86.40      8.2, 10.2     4       5.6, 6.3         2
+random, seed 1     96     11 x 96.00      217.1, 229.9  35      4.6, 5.5         2
+random, seed 2     150    16 x 100.80     8.8, 11.1     4       6.9, 9.9         3
+50 lanes           150    14 x 115.20     113.7, 115.1  34      7.2, 6.8         2
+=================  =====  ==============  ============  ======  ===============  ======
+
+Taking Metal2 away from the global router alone (``set_global_routing_layer_adjustment Metal2 1.0``)
+does not help, because the detailed router still uses Metal2 inside a cell, and the 220 s block stayed
+at 220 s. The flow therefore routes signals on Metal3 to Metal5 only (``set_routing_layers -signal
+Metal3-Metal5``), and Metal2 carries only the landing pads of the via stacks on the cells' Metal1 pins.
+On the same 161 placements no block then needed more than four passes or 12.0 s, and every one ended
+without a violation. It costs 9.9% more vias over all blocks (20.8% in the worst) and 0.1% more wire,
+and vertical signals then share Metal4 with the VDDH and VSS stripes. A cell LEF without the rail also
+routed the slow blocks in two passes, but it no longer matches the layout, and the router then drew 47
+to 417 signal wires on Metal2 over drawn rails per block, each a short in the GDS. That the router keeps
+the cheaper Metal2 short until mending it costs more than the Metal4 detour is our reading of its guides
+and routes, not of its source.
+
+``tests/cases/route_lanes.def`` is the 50-lane block as the old flow placed it, where ``shifted[20]``
+kept a short on row 9's rail from pass 2 to pass 33. ``route-rail`` in ``tests/flow.test`` routes it with
+the flow's routing procedures within eight passes and fails on any violation left. Without the
+layer setting, eight passes leave one violation.
+
 Checks
 ------
 
@@ -175,7 +227,7 @@ short, stripes over the inner cells only, cells at 18.5, 18.0 and 17.5 um from t
 unequal distances in both orders, a cell between taps whose middle is farther than its edges, a row with
 no tap, an empty block and a row of only taps and fill. ``tests/cases/vddl_one_end.def`` is the flow of
 b11ee34 at a core 69.60 um wide, placed and filled but not routed, where pdngen built the left stripe
-only. Its generator is ``tests/cases/vddl_one_end.tcl``, and vddl_reach must fail every row of it at the
+only. Its generator is ``tests/cases/old_flow.tcl``, and vddl_reach must fail every row of it at the
 right end. The broken inputs are a garbled COMPONENTS line, a master with no LEF, a wrong COMPONENTS
 count, no UNITS, an unplaced and a rotated component, a ROW two sites high, a vertical ROW, no ROW, a
 DEF cut off inside COMPONENTS and one cut off after SPECIALNETS, a DEF without END DESIGN, and missing
@@ -208,6 +260,7 @@ block_fanout        one 1.2 V input on 24 ts33_lsup_cc_1, 0.32 pF of pins past s
                     0.3 pF, which must stop the flow and name the net ``in``
 block_heavy         12 lanes whose outputs each drive 0.5 pF, past ts33_inv_2's limit, which must stop
                     the flow after placement
+block_domains       a ts33_inv_1 output on ts33_lsup_se_1's 1.2 V input, which must stop the flow
 ==================  ================================================================================
 
 The same file feeds the floorplan of the old flow (core 70.0 um wide from 5.0 um margins, which

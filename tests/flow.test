@@ -340,6 +340,28 @@ test protect {the netlist's instances and the nets to VDDL-related pins are dont
     }
 } -result {32 {in[0]} 1 0 0 96}
 
+test protect-driven {a 1.2 V net driven by a ts33 output stops the flow} -body {
+    in_openroad protect_driven $cases/block_domains.v block_domains $cases/block_lanes.sdc {
+        block::protect [block::vddl_pins [block::liberty_pins $::slow]]
+    }
+} -returnCodes error -result {netlist: net inverted reaches a VDDL-related pin but is driven by invert/Y, a VDDH output}
+
+# route_lanes.def is a placement of the old flow where the detailed router kept a
+# Metal2 short on a VDDL rail for about 30 passes; eight must do now
+test route-rail {the placement that kept a short on a VDDL rail routes clean within eight passes} -body {
+    set script [scratch_file route_rail.tcl [join [list \
+        [list namespace eval block {variable sourced 1}] [list source $flow] \
+        [list read_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]] \
+        [list read_lef [file join $root lef ts33_site.lef]] \
+        [list foreach lef [lsort [glob [file join $root build lef ts33_*.lef]]] {read_lef $lef}] \
+        [list read_def [file join $cases route_lanes.def]] \
+        [list set where [file join $scratch route_rail]] {set_thread_count 1} {block::route_global} \
+        {puts "outcome [list [catch {block::route_detailed $where 8} message] $message]"}] \n]]
+    file mkdir [file join $scratch route_rail]
+    catch {exec openroad -exit -no_init -no_splash $script 2>@1} log
+    lsearch -inline -all -regexp [split $log \n] {^outcome }
+} -result {{outcome 0 {}}}
+
 # whole runs
 
 # The flow on settings: exit status and the lines it printed
