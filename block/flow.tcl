@@ -31,7 +31,7 @@ proc block::read_text {path what} {
 
 # The settings file is a Tcl dict, with lines starting with # taken as comments.
 # Paths in it are taken from its own folder, except out, which is taken from the
-# folder the flow runs in, as build/ is.
+# folder the flow runs in. The views are the project's build by default.
 proc block::settings {path} {
     variable settings_keys
     set text [read_text $path settings]
@@ -53,7 +53,7 @@ proc block::settings {path} {
             error "settings $path: no $key"
         }
     }
-    set settings [dict merge {margin {6.72 7.56} density uniform views build} $given]
+    set settings [dict merge {margin {6.72 7.56} density uniform} $given]
 
     # paths
     set folder [file dirname [file normalize $path]]
@@ -64,7 +64,12 @@ proc block::settings {path} {
         }
         dict set settings $key $file
     }
-    dict set settings views [file join $folder [dict get $settings views]]
+    variable root
+    if {[dict exists $settings views]} {
+        dict set settings views [file join $folder [dict get $settings views]]
+    } else {
+        dict set settings views [file join $root build]
+    }
 
     # rows and sites
     set rows [dict get $settings rows]

@@ -47,7 +47,7 @@ Settings
 
 The settings file is a Tcl dict of names and values, and a line starting with ``#`` is a comment. Paths
 in it are taken from the file's own folder, except ``out``, which is taken from the folder the flow runs
-in. An unknown or repeated name, a missing file or a value out of range stops the flow.
+in, and ``views``, which is the project's ``build`` unless given. An unknown or repeated name, a missing file or a value out of range stops the flow.
 
 ============  ==========================================================================================
 setting       meaning
@@ -61,8 +61,8 @@ utilisation   share of the core that the netlist's cells fill, from which the si
               give either this or ``sites``
 margin        space between die and core in um, one value or x and y (default 6.72 and 7.56)
 density       global placement's target density, a fraction or ``uniform`` (the default)
-views         folder holding ``lef/`` and ``lib/`` of ts33 (default ``build``; the project's root
-              holds the committed views)
+views         folder holding ``lef/`` and ``lib/`` of ts33, by default the project's ``build`` (the
+              project's root holds the committed views)
 out           output folder
 ============  ==========================================================================================
 
@@ -255,7 +255,7 @@ block_bus           32 lanes through ts33_isolo_1 at 50% utilisation. ``iso`` dr
                     utilisation printed equals one worked out from the LEF sizes.
 block_bus_dense     the same at 80% utilisation, which must place, repair and route
 block_margins       12 lanes in six rows of 146 sites with margins of 5.0 um, which must get the six
-                    rows asked
+                    rows asked, on the committed views in ``lef/`` and ``lib/``
 block_fanout        one 1.2 V input on 24 ts33_lsup_cc_1, 0.32 pF of pins past sg13g2_buf_1's
                     0.3 pF, which must stop the flow and name the net ``in``
 block_heavy         12 lanes whose outputs each drive 0.5 pF, past ts33_inv_2's limit, which must stop

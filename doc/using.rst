@@ -396,7 +396,6 @@ utilisation:
     sdc          shift_invert.sdc
     rows         2
     utilisation  0.2
-    views        ../../build
     out          build/examples/shift_invert
 
 The flow runs from the project's root and prints its own lines starting with ``block:`` among

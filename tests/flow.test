@@ -41,7 +41,7 @@ test settings-project {the project's settings give its block and paths from thei
     list [dict get $settings rows] [dict get $settings sites] [dict get $settings margin] \
         [dict get $settings density] [file tail [dict get $settings netlist]] \
         [expr {[dict get $settings sdc] eq [file join $root block ts33_block.sdc]}] \
-        [expr {[dict get $settings views] eq [file join $root block .. build]}]
+        [expr {[dict get $settings views] eq [file join $root build]}]
 } -result {7 120 {6.72 7.56} uniform ts33_block.v 1 1}
 
 test settings-absent {settings that are not there are an error} -body {
