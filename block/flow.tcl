@@ -9,23 +9,12 @@ namespace eval block {
     variable site_width 480
     variable row_height 7560
     variable tap_distance 18.0
-    variable limits_corner slow_1p08V_3p0V_125C
     variable kit_liberty sg13g2_stdcell_slow_1p08V_125C.lib
     variable pair_cell ts33_inv_2
     variable settings_keys {netlist top sdc rows sites utilisation margin density views out}
 }
 source [file join $block::root block supplies.tcl]
-
-# The text of a file, or an error naming what it is
-proc block::read_text {path what} {
-    if {![file isfile $path]} {
-        error "$what $path does not exist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $block::root char corners.tcl]
 
 # Settings
 
@@ -34,7 +23,7 @@ proc block::read_text {path what} {
 # folder the flow runs in. The views are the project's build by default.
 proc block::settings {path} {
     variable settings_keys
-    set text [read_text $path settings]
+    set text [char::read_file $path settings]
     set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {[catch {dict size $text}] || [llength $text] % 2 != 0} {
         error "settings $path are not a Tcl dict of names and values"
@@ -113,7 +102,7 @@ proc block::settings {path} {
 # Pin attributes of a Liberty as a dict cell -> pin -> attribute -> value, read from the
 # library's own text, because OpenSTA keeps no related_power_pin for Tcl
 proc block::liberty_pins {path} {
-    set text [read_text $path Liberty]
+    set text [char::read_file $path Liberty]
     set pins [dict create]
     set depth 0
     set cell ""
@@ -320,7 +309,7 @@ proc block::parse_violations {text} {
 # The violations in the design now, each with its net: {check pin limit value net}
 proc block::violations {scratch} {
     report_check_types -max_slew -max_capacitance -violators -digits 4 > $scratch
-    set violations [parse_violations [read_text $scratch "report_check_types' report"]]
+    set violations [parse_violations [char::read_file $scratch "report of report_check_types"]]
     set counted [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]}]
     if {$counted != [llength $violations]} {
         error "report_check_types lists [llength $violations] violations, OpenSTA counts $counted"
@@ -473,7 +462,7 @@ proc block::route_detailed {out {passes ""}} {
 # The detailed router's report holds no violation. The router writes it even when
 # it is clean.
 proc block::check_route {markers} {
-    set text [read_text $markers "routing: the router's report"]
+    set text [char::read_file $markers "report of the detailed router"]
     set count [regexp -all -line {^\s*violation type:} $text]
     if {$count > 0} {
         error "routing: $count violations left, listed in $markers"
@@ -488,7 +477,6 @@ proc block::check_route {markers} {
 proc block::run {settings} {
     variable root
     variable tap_distance
-    variable limits_corner
     variable kit_liberty
     variable pair_cell
     set out [dict get $settings out]
@@ -507,7 +495,8 @@ proc block::run {settings} {
     foreach lef $lefs {
         read_lef $lef
     }
-    set liberty_path [file join $views lib ts33_$limits_corner.lib]
+    set corner [char::limit_corner [char::corners [file join $root signoff ts33.limits.toml]]]
+    set liberty_path [file join $views lib ts33_$corner.lib]
     set liberty [liberty_pins $liberty_path]
     read_liberty $liberty_path
     # the 1.2 V domain's cells, for the SDC's driving cells only

@@ -130,3 +130,17 @@ proc char::corner {path name} {
     }
     error "$path: no corner named $name"
 }
+
+# The corner whose transitions set max_capacitance: the one corner of the table at process ss
+proc char::limit_corner {corners} {
+    set found {}
+    foreach corner $corners {
+        if {[dict get $corner process] eq "ss"} {
+            lappend found [dict get $corner name]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "max_capacitance is set at the slow corner, but the table holds [llength $found] corners at process ss"
+    }
+    return [lindex $found 0]
+}

@@ -53,20 +53,6 @@ proc char::worst_state {states what} {
     return [greatest $totals $what]
 }
 
-# The corner whose transitions set max_capacitance: the one corner of the table at process ss
-proc char::limit_corner {corners} {
-    set found {}
-    foreach corner $corners {
-        if {[dict get $corner process] eq "ss"} {
-            lappend found [dict get $corner name]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "max_capacitance is set at the slow corner, but the table holds [llength $found] corners at process ss"
-    }
-    return [lindex $found 0]
-}
-
 # The least load at which a slew table reaches max_transition over its input slews, by
 # linear interpolation between the loads that bracket it, or nothing where no row reaches it
 proc char::reach_load {table grid limit what} {

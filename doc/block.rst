@@ -79,9 +79,9 @@ that file. ``doc/using.rst`` shows a run.
 Repair
 ------
 
-The flow checks max_capacitance and max_transition against the slow Liberty
-(``ts33_slow_1p08V_3p0V_125C``), whose limits are the library's tightest, with wire parasitics from
-the kit's LEF resistance and capacitance of Metal2 and Metal3. The SDC decides what drives the inputs.
+The flow checks max_capacitance and max_transition against the Liberty of the specification's one
+corner at process ss, today ``ts33_slow_1p08V_3p0V_125C``, where the library's limits are set. Wire
+parasitics come from the kit's LEF resistance and capacitance of Metal2 and Metal3. The SDC decides what drives the inputs.
 In the project's SDC the 1.2 V inputs are driven by the kit's sg13g2_buf_1 at its slow corner (1.08 V,
 125 C, the same VDDL as ours) and ``iso`` by ts33_inv_1, and every output drives 20 fF.
 

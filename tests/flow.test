@@ -46,7 +46,7 @@ test settings-project {the project's settings give its block and paths from thei
 
 test settings-absent {settings that are not there are an error} -body {
     block::settings [file join $scratch absent.cfg]
-} -returnCodes error -match glob -result {settings */absent.cfg does not exist}
+} -returnCodes error -match glob -result {no settings at */absent.cfg}
 
 test settings-not-dict {settings that are not a Tcl dict are an error} -body {
     settings_case open "rows \{7\n"
@@ -167,7 +167,7 @@ test liberty-figures {pin capacitance and max_capacitance come from their pins} 
 
 test liberty-absent {a Liberty that is not there is an error} -body {
     block::liberty_pins [file join $scratch absent.lib]
-} -returnCodes error -match glob -result {Liberty */absent.lib does not exist}
+} -returnCodes error -match glob -result {no Liberty at */absent.lib}
 
 test liberty-truncated {a Liberty cut off inside a cell is an error} -body {
     set text [read_file $slow]
@@ -248,7 +248,7 @@ test route-garbled {a report that is neither empty nor a list of violations fail
 
 test route-absent {a missing report fails} -body {
     block::check_route [file join $scratch absent.rpt]
-} -returnCodes error -match glob -result {routing: the router's report */absent.rpt does not exist}
+} -returnCodes error -match glob -result {no report of the detailed router at */absent.rpt}
 
 # OpenROAD
 
