@@ -273,7 +273,7 @@ each limit.
 Figures
 -------
 
-From ``make test`` in ``.ci/run`` on a clean clone at commit 58cb519, on 8 cores:
+From ``make test`` in ``.ci/run`` on a clean clone at commit e9e40c4, on 8 cores:
 
 ==========================  ==============================================================
 figure                      value
@@ -289,5 +289,5 @@ nets to VDDL-related pins   8, left as drawn
 detailed routing            0 violations
 worst tap distance          16.32 um (drive_1)
 routed check                DRC clean, LVS 128 devices match
-block stage                 4 s (OpenROAD on one thread)
+block stage                 5 s (OpenROAD on one thread)
 ==========================  ==============================================================
