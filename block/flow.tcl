@@ -338,6 +338,17 @@ proc block::describe {violation} {
     return "net $net: $check at $pin is $value $unit, limit $limit $unit"
 }
 
+# Every supply pin of every instance is on a net
+proc block::check_supplies {stage} {
+    foreach inst [[ord::get_db_block] getInsts] {
+        foreach iterm [$inst getITerms] {
+            if {[$iterm getSigType] in {POWER GROUND} && [$iterm getNet] eq "NULL"} {
+                error "$stage: supply pin [[$iterm getMTerm] getName] of [$inst getName] is on no net"
+            }
+        }
+    }
+}
+
 # Splits net into groups of loads, each fed by a pair of pair_cell placed at the
 # group's middle. A group holds loads of at most half the pair cell's max_capacitance,
 # which leaves the rest for its wire.
@@ -544,11 +555,19 @@ proc block::run {settings} {
     filler_placement {ts33_fill_8 ts33_fill_4 ts33_fill_2 ts33_fill_1}
     check_placement -verbose
 
+    # The pairs and the fill come after the first global_connect. The netlist's
+    # instances, connected then and dont_touch since, are skipped with ODB-0383.
+    suppress_message ODB 383
+    global_connect
+    unsuppress_message ODB 383
+    check_supplies fill
+
     # routing
     route_global
     check_limits -global_routing $scratch
     route_detailed $out
     check_masters $netlist routing
+    check_supplies routing
 
     set core [expr {([lindex [dict get $grid core] 2] - $left) * ([lindex [dict get $grid core] 3] - $bottom) / 1e6}]
     puts [format "block: %d rows of %d sites, %d netlist instances at %.1f%% of the core" \

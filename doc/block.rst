@@ -29,6 +29,8 @@ the kit's slow 1.2 V Liberty for the SDC's driving cells. It then:
    when such a net is driven by a ts33 output, since every one swings to VDDH;
 #. places the pins on Metal3 and Metal4 and the cells globally, repairs (below), places in detail and
    fills every gap with ts33_fill_8, _4, _2 and _1;
+#. connects the supply pins of the repair's cells and the fill, which came after the first
+   ``global_connect``, and fails if any instance has a supply pin on no net;
 #. routes signals on Metal3 to Metal5 (below), globally first, and fails on any max_capacitance or
    max_transition violation left, then in detail with ``-or_seed 1`` on one thread, and fails on any
    violation the router reports;

@@ -329,6 +329,13 @@ test masters-kept {a netlist whose instances keep their cells passes the check} 
     }
 } -result {}
 
+test supplies-unconnected {an instance whose supply pins are on no net fails the check, naming it} -body {
+    in_openroad supplies_unconnected $root/block/ts33_block.v ts33_block $root/block/ts33_block.sdc {
+        odb::dbInst_create [ord::get_db_block] [[ord::get_db] findMaster ts33_inv_2] spare
+        block::check_supplies repair
+    }
+} -returnCodes error -result {repair: supply pin VDDH of drive_0 is on no net}
+
 test protect {the netlist's instances and the nets to VDDL-related pins are dont_touch, and iso is not} -body {
     in_openroad protect $cases/block_bus.v block_bus $cases/block_bus.sdc {
         set nets [block::protect [block::vddl_pins [block::liberty_pins $::slow]]]
@@ -409,6 +416,12 @@ test flow-bus-groups {the two pairs feed 19 and 13 ISO pins, and iso feeds the t
     list [lsort -integer $counts] [llength [regexp -all -inline {\.ISO\(iso\)} $netlist]] \
         [llength [regexp -all -inline {\.A\(iso\)} $netlist]]
 } -result {{13 19} 0 2}
+
+# DEF writes ( * PIN ) for a supply net only when every instance's pin PIN is on it
+test flow-bus-supplies {every instance, pairs and fill too, has its supply pins on VDDH, VDDL and VSS} -body {
+    set def [read_file [file join $bus_out block_bus.def]]
+    lmap net {VDDH VDDL VSS} {regexp "\n    - $net \\( PIN $net \\) \\( \\* $net \\) \\+ USE" $def}
+} -result {1 1 1}
 
 test flow-bus-checks {the bus block passes the rail and tap checks} -body {
     set ::env(BLOCK) [file join $bus_out block_bus.odb]

@@ -113,7 +113,7 @@ foreach {order swap} {file_order 0 swapped 1} {
     } -result [list 0 "ts33_inv_1 Y [lindex [lsearch -inline [split [lindex [judge [built $slow]] 1] \n] {ts33_inv_1 Y *}] 2]"]
 }
 
-# The crossing of one table read off by hand, or nothing
+# The crossing of one table, worked out here apart from the judge, or nothing
 proc crossing {text edge} {
     set index [lindex [regexp -inline {index_2 \("([^"]*)"\)} [string range $text {*}[liberty_table $text ts33_inv_1 timing A $edge]]] 1]
     set loads [split [string map {" " ""} $index] ,]
