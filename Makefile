@@ -76,10 +76,17 @@ build/verilog/%.v: verilog/%.v $(TYPICAL) char/specify.py | tools
 
 views: $(GDS) $(LIBS) $(VERILOG)
 
-block: $(BLOCK) build/block/ts33_block.gds
+block: $(BLOCK) build/block/ts33_block.gds build/block/antenna.rpt
 
-# the flow writes the DEF, the database and the netlist together
-$(BLOCK): block/flow.tcl block/supplies.tcl block/ts33_block.cfg block/ts33_block.v block/ts33_block.sdc $(GDS) $(LIBS) | tools
+# the kit's antenna deck on the merged GDS, which fails on any violation
+build/block/antenna.rpt: build/block/ts33_block.gds block/antenna.tcl | tools
+	tclsh block/antenna.tcl build/block/ts33_block.gds ts33_block build/block/antenna > $@ || { cat $@; exit 1; }
+	@cat $@
+
+# the flow writes the DEF, the database and the netlist together; the old block goes
+# first, so that a failed run leaves nothing that a check could take for new
+$(BLOCK): block/flow.tcl block/supplies.tcl block/repair.tcl block/netlist.tcl block/ts33_block.cfg block/ts33_block.v block/ts33_block.sdc $(GDS) $(LIBS) | tools
+	@rm -rf build/block
 	@mkdir -p build/log
 	CONFIG=block/ts33_block.cfg openroad -exit -no_init block/flow.tcl > build/log/block.log 2>&1 || { tail -30 build/log/block.log; exit 1; }
 	@test -s build/block/ts33_block.def || { echo "block: no DEF written"; exit 1; }

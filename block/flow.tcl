@@ -11,9 +11,15 @@ namespace eval block {
     variable tap_distance 18.0
     variable kit_liberty sg13g2_stdcell_slow_1p08V_125C.lib
     variable pair_cell ts33_inv_2
-    variable settings_keys {netlist top sdc rows sites utilisation margin density views out}
+    # the share of the free sites between taps that the flow suggests cells fill
+    variable room_for_placers 0.9
+    variable settings_keys {netlist top sdc rows sites utilisation margin density views domains out}
+    # files the flow writes into out besides TOP.def, TOP.odb and TOP.v
+    variable output_files {route_drc.rpt limits.rpt constraints.sdc routed.spef}
 }
 source [file join $block::root block supplies.tcl]
+source [file join $block::root block repair.tcl]
+source [file join $block::root block netlist.tcl]
 source [file join $block::root char corners.tcl]
 
 # Settings
@@ -27,6 +33,13 @@ proc block::settings {path} {
     set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {[catch {dict size $text}] || [llength $text] % 2 != 0} {
         error "settings $path are not a Tcl dict of names and values"
+    }
+    # 'netlist = x.v' has an even count of words over a few lines, and would be
+    # taken for a setting named twice
+    foreach word $text {
+        if {$word in {= :} || [regexp {^\w+[=:]$} $word]} {
+            error "settings $path are not a Tcl dict of names and values: write 'netlist x.v', not 'netlist = x.v'"
+        }
     }
     set given [dict create {*}$text]
     if {[dict size $given] != [llength $text] / 2} {
@@ -47,7 +60,7 @@ proc block::settings {path} {
     # paths
     set folder [file dirname [file normalize $path]]
     foreach key {netlist sdc} {
-        set file [file join $folder [dict get $settings $key]]
+        set file [file normalize [file join $folder [dict get $settings $key]]]
         if {![file isfile $file]} {
             error "settings $path: $key $file does not exist"
         }
@@ -90,11 +103,42 @@ proc block::settings {path} {
         error "settings $path: margin is '[dict get $settings margin]', not one or two lengths in um"
     }
     dict set settings margin $margin
+    if {[dict exists $settings domains]} {
+        set domains [dict get $settings domains]
+        if {[catch {dict size $domains}] || [llength $domains] % 2 != 0} {
+            error "settings $path: domains is '$domains', not pairs of a port pattern and VDDL or VDDH"
+        }
+        dict for {pattern domain} $domains {
+            if {$domain ni {VDDL VDDH}} {
+                error "settings $path: domains gives port '$pattern' the domain '$domain', not VDDL or VDDH"
+            }
+        }
+    } else {
+        dict set settings domains {}
+    }
     set density [dict get $settings density]
     if {$density ne "uniform" && (![string is double -strict $density] || $density <= 0 || $density > 1)} {
         error "settings $path: density is '$density', not uniform or a fraction above 0 and at most 1"
     }
+
+    # outputs apart from inputs, because the flow deletes its outputs before it runs
+    dict set settings out [file normalize [dict get $settings out]]
+    set inputs [list [file normalize $path] [dict get $settings netlist] [dict get $settings sdc]]
+    foreach output [outputs $settings] {
+        if {$output in $inputs} {
+            error "settings $path: out [dict get $settings out] would write $output, which is an input of the flow"
+        }
+    }
     return $settings
+}
+
+# Every file the flow writes
+proc block::outputs {settings} {
+    variable output_files
+    set out [dict get $settings out]
+    set top [dict get $settings top]
+    concat [lmap suffix {def odb v} {file join $out $top.$suffix}] \
+        [lmap name $output_files {file join $out $name}]
 }
 
 # Liberty pins
@@ -216,6 +260,152 @@ proc block::check_rows {grid} {
     }
 }
 
+# End caps at both ends of every row and taps inside it
+proc block::taps {} {
+    variable tap_distance
+    tapcell -distance $tap_distance -tapcell_master ts33_tap -endcap_master ts33_tap
+}
+
+# Free sites of each row between its taps and end caps, as a list of lengths in sites
+proc block::segments {} {
+    variable site_width
+    set block [ord::get_db_block]
+    set taken [dict create]
+    foreach inst [$block getInsts] {
+        if {[[$inst getMaster] getName] eq "ts33_tap"} {
+            set box [$inst getBBox]
+            dict lappend taken [$box yMin] [list [$box xMin] [$box xMax]]
+        }
+    }
+    set segments {}
+    foreach row [$block getRows] {
+        lassign [$row getOrigin] x y
+        set right [expr {$x + [$row getSiteCount] * $site_width}]
+        set taps [expr {[dict exists $taken $y] ? [lsort -integer -index 0 [dict get $taken $y]] : {}}]
+        foreach tap [concat $taps [list [list $right $right]]] {
+            lassign $tap tap_left tap_right
+            if {$tap_left > $x} {
+                lappend segments [expr {($tap_left - $x) / $site_width}]
+            }
+            set x [expr {max($x, $tap_right)}]
+        }
+    }
+    return $segments
+}
+
+# Whether cells of the given widths fit into the segments, by first-fit decreasing.
+# A packing found shows that they fit; one not found is taken to mean that they do not.
+proc block::packs {widths segments} {
+    foreach width [lsort -integer -decreasing $widths] {
+        set placed 0
+        for {set index 0} {$index < [llength $segments]} {incr index} {
+            if {[lindex $segments $index] >= $width} {
+                lset segments $index [expr {[lindex $segments $index] - $width}]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Widths of the netlist's cells in sites
+proc block::cell_widths {} {
+    variable site_width
+    lmap inst [[ord::get_db_block] getInsts] {
+        if {[[$inst getMaster] getName] eq "ts33_tap"} {
+            continue
+        }
+        expr {[[$inst getMaster] getWidth] / $site_width}
+    }
+}
+
+# The rows with their taps must hold the netlist's cells. When they do not, the
+# flow tries wider cores, up to twice the sites asked and 200 more, and names the
+# fewest sites, or the largest utilisation, at which the cells pack and fill at most
+# room_for_placers of the free sites. OpenROAD's placers failed on the lanes blocks
+# at 94% to 96% of the free sites in one and two rows, where the cells still packed.
+proc block::check_capacity {settings grid cell_area} {
+    variable site_width
+    variable row_height
+    variable room_for_placers
+    set widths [cell_widths]
+    set segments [segments]
+    if {[packs $widths $segments]} {
+        return
+    }
+    set sites [dict get $grid sites]
+    set rows [dict get $grid rows]
+    set needed [tcl::mathop::+ {*}$widths]
+    set free [tcl::mathop::+ {*}$segments]
+    set fits ""
+    for {set trial [expr {$sites + 1}]} {$trial <= 2 * $sites + 200} {incr trial} {
+        lassign [trial $settings $trial $cell_area $widths] packed trial_free
+        if {$packed && $needed <= $room_for_placers * $trial_free} {
+            set fits $trial
+            break
+        }
+    }
+    set what "[plural $rows row] of $sites sites, which leave $free sites between the taps and end caps,\
+        where the netlist's cells need $needed"
+    if {$fits eq ""} {
+        error "settings: $what, and no core up to [expr {2 * $sites + 200}] sites wide holds them"
+    }
+    set room "with [format %.0f [expr {100 * (1 - $room_for_placers)}]]% of the free sites left to the placers"
+    if {[dict exists $settings sites]} {
+        error "settings: sites is $sites: $what; $fits sites fit, $room"
+    }
+    set row_area [expr {double($rows) * $row_height * $site_width / 1e6}]
+    set largest [largest_utilisation $cell_area $row_area $fits]
+    error "settings: utilisation [dict get $settings utilisation] gives $what;\
+        a utilisation of at most $largest ($fits sites) fits, $room"
+}
+
+# A placement step, whose failure is told with the share of the free sites that
+# the cells fill, since it mostly comes of a block packed too tight
+proc block::place {share args} {
+    if {[catch {caught $args} message]} {
+        error "placement: [lindex $args 0] failed ($message) with the netlist's cells on $share of\
+            the sites between taps; lower utilisation or give more sites"
+    }
+}
+
+proc block::plural {count noun} {
+    return "$count $noun[expr {$count == 1 ? {} : {s}}]"
+}
+
+# Whether a core of the given sites holds the cells, and its free sites, from a
+# floorplan and taps made for the trial, whose messages are kept out of the log
+proc block::trial {settings sites cell_area widths} {
+    set trial [grid [dict merge [dict remove $settings utilisation] [list sites $sites]] $cell_area]
+    foreach inst [[ord::get_db_block] getInsts] {
+        if {[[$inst getMaster] getName] eq "ts33_tap"} {
+            odb::dbInst_destroy $inst
+        }
+    }
+    foreach command [list [list initialize_floorplan -die_area [microns [dict get $trial die]] \
+            -core_area [microns [dict get $trial core]] -site ts33_site] block::taps] {
+        if {[catch {tee -quiet -variable discarded $command} message]} {
+            puts $discarded
+            error $message
+        }
+    }
+    set segments [segments]
+    list [packs $widths $segments] [tcl::mathop::+ {*}$segments]
+}
+
+# The largest utilisation, to three decimals, whose sites per row are exactly fits
+proc block::largest_utilisation {cell_area row_area fits} {
+    set value [expr {floor($cell_area / $row_area / ($fits - 1) * 1000) / 1000.0}]
+    while {$value > 0 && int(ceil($cell_area / $value / $row_area - 1e-9)) < $fits} {
+        set value [expr {$value - 0.001}]
+    }
+    format %.3f $value
+}
+
 # Repair
 
 # The netlist's instances and every net that reaches a VDDL-related pin are
@@ -234,16 +424,6 @@ proc block::protect {vddl_pins} {
                     $net setDoNotTouch 1
                     lappend nets $net
                 }
-            }
-        }
-    }
-
-    # Every ts33 output swings to VDDH, so only a block input may drive a 1.2 V net.
-    foreach net [lsort -unique $nets] {
-        foreach iterm [$net getITerms] {
-            if {[$iterm isOutputSignal]} {
-                error "netlist: net [$net getName] reaches a VDDL-related pin but is driven by\
-                    [[$iterm getInst] getName]/[[$iterm getMTerm] getName], a VDDH output"
             }
         }
     }
@@ -272,72 +452,6 @@ proc block::check_masters {before stage} {
     }
 }
 
-# The rows of report_check_types -max_slew -max_capacitance -violators, as
-# {check pin limit value} lists. A section may be left out when it has no violation,
-# so the caller compares the count with OpenSTA's; every line must be a header, a
-# rule, a blank or a violation.
-proc block::parse_violations {text} {
-    set violations {}
-    set section ""
-    set seen {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[regexp {^max (slew|capacitance)$} $line -> check]} {
-            set section $check
-            lappend seen $check
-        } elseif {[string trim $line] eq "" || [regexp {^-+$} $line]} {
-            continue
-        } elseif {$section ne "" && [regexp {^Pin\s+Limit\s+(Slew|Cap)\s+Slack$} $line]} {
-            continue
-        } elseif {$section ne "" && [regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\(VIOLATED\)$} $line -> pin limit value slack]
-                && [string is double -strict $limit] && [string is double -strict $value]
-                && [string is double -strict $slack]} {
-            lappend violations [list $section $pin $limit $value]
-        } else {
-            error "report_check_types line $number cannot be read: '$line'"
-        }
-    }
-    foreach check {slew capacitance} {
-        if {[llength [lsearch -all -exact $seen $check]] > 1} {
-            error "report_check_types holds more than one max $check section"
-        }
-    }
-    return $violations
-}
-
-# The violations in the design now, each with its net: {check pin limit value net}
-proc block::violations {scratch} {
-    report_check_types -max_slew -max_capacitance -violators -digits 4 > $scratch
-    set violations [parse_violations [char::read_file $scratch "report of report_check_types"]]
-    set counted [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]}]
-    if {$counted != [llength $violations]} {
-        error "report_check_types lists [llength $violations] violations, OpenSTA counts $counted"
-    }
-    set block [ord::get_db_block]
-    lmap violation $violations {
-        set pin [lindex $violation 1]
-        if {[string first / $pin] >= 0} {
-            set iterm [$block findITerm $pin]
-            set net [expr {$iterm eq "NULL" ? "NULL" : [$iterm getNet]}]
-        } else {
-            set bterm [$block findBTerm $pin]
-            set net [expr {$bterm eq "NULL" ? "NULL" : [$bterm getNet]}]
-        }
-        if {$net eq "NULL"} {
-            error "report_check_types names pin $pin, which has no net"
-        }
-        list {*}$violation [$net getName]
-    }
-}
-
-proc block::describe {violation} {
-    lassign $violation check pin limit value net
-    set unit [expr {$check eq "slew" ? "ns" : "pF"}]
-    set check [expr {$check eq "slew" ? "max_transition" : "max_capacitance"}]
-    return "net $net: $check at $pin is $value $unit, limit $limit $unit"
-}
-
 # Every supply pin of every instance is on a net
 proc block::check_supplies {stage} {
     foreach inst [[ord::get_db_block] getInsts] {
@@ -346,110 +460,6 @@ proc block::check_supplies {stage} {
                 error "$stage: supply pin [[$iterm getMTerm] getName] of [$inst getName] is on no net"
             }
         }
-    }
-}
-
-# Splits net into groups of loads, each fed by a pair of pair_cell placed at the
-# group's middle. A group holds loads of at most half the pair cell's max_capacitance,
-# which leaves the rest for its wire.
-proc block::split_net {net_name liberty count} {
-    variable pair_cell
-    set block [ord::get_db_block]
-    set net [$block findNet $net_name]
-    set limit [dict get $liberty $pair_cell Y max_capacitance]
-    set input [dict get $liberty $pair_cell A capacitance]
-    set loads {}
-    foreach iterm [$net getITerms] {
-        if {[$iterm isInputSignal]} {
-            lassign [$iterm getAvgXY] - x y
-            set master [[[$iterm getInst] getMaster] getName]
-            set pin [[$iterm getMTerm] getName]
-            lappend loads [list $x $y $iterm [dict get $liberty $master $pin capacitance]]
-        }
-    }
-    set groups {}
-    set group {}
-    set load 0.0
-    foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $loads]] {
-        set capacitance [lindex $entry 3]
-        if {[llength $group] > 0 && $load + $capacitance > $limit / 2.0} {
-            lappend groups $group
-            set group {}
-            set load 0.0
-        }
-        lappend group $entry
-        set load [expr {$load + $capacitance}]
-    }
-    if {[llength $group] > 0} {
-        lappend groups $group
-    }
-
-    set master [[ord::get_db] findMaster $pair_cell]
-    foreach group $groups {
-        incr count
-        set x [expr {round([tcl::mathop::+ {*}[lmap entry $group {lindex $entry 0}]] / double([llength $group]))}]
-        set y [expr {round([tcl::mathop::+ {*}[lmap entry $group {lindex $entry 1}]] / double([llength $group]))}]
-        foreach name [list repair_${count}_a repair_${count}_b] {
-            if {[$block findInst $name] ne "NULL"} {
-                error "repair: the netlist already has an instance $name"
-            }
-        }
-        foreach name [list repair_${count}_inverted repair_${count}] {
-            if {[$block findNet $name] ne "NULL"} {
-                error "repair: the netlist already has a net $name"
-            }
-        }
-        set first [odb::dbInst_create $block $master repair_${count}_a]
-        set second [odb::dbInst_create $block $master repair_${count}_b]
-        set inverted [odb::dbNet_create $block repair_${count}_inverted]
-        set restored [odb::dbNet_create $block repair_${count}]
-        [$first findITerm A] connect $net
-        [$first findITerm Y] connect $inverted
-        [$second findITerm A] connect $inverted
-        [$second findITerm Y] connect $restored
-        # dont_touch keeps a load's cell, and OpenDB keeps its pins too
-        foreach entry $group {
-            set iterm [lindex $entry 2]
-            set inst [$iterm getInst]
-            set kept [$inst isDoNotTouch]
-            $inst setDoNotTouch 0
-            $iterm disconnect
-            $iterm connect $restored
-            $inst setDoNotTouch $kept
-        }
-        foreach inst [list $first $second] {
-            $inst setLocation $x $y
-            $inst setPlacementStatus PLACED
-        }
-    }
-    return $count
-}
-
-# Splits every net over a limit, except the VDDL nets, whose violation fails the
-# block. Returns the number of pairs placed.
-proc block::repair {liberty vddl_nets scratch} {
-    estimate_parasitics -placement
-    set count 0
-    set done {}
-    foreach violation [violations $scratch] {
-        set net [lindex $violation 4]
-        if {$net in $vddl_nets} {
-            error "repair: [describe $violation]; it reaches a VDDL-related pin, so it is dont_touch and not repaired"
-        }
-        if {$net ni $done} {
-            lappend done $net
-            set count [split_net $net $liberty $count]
-        }
-    }
-    return $count
-}
-
-# No violation left, with parasitics from the placement or the global routes
-proc block::check_limits {kind scratch} {
-    estimate_parasitics $kind
-    set violations [violations $scratch]
-    if {[llength $violations] > 0} {
-        error "limits after [string range $kind 1 end]: [llength $violations] violations, first [describe [lindex $violations 0]]"
     }
 }
 
@@ -487,10 +497,11 @@ proc block::check_route {markers} {
 
 proc block::run {settings} {
     variable root
-    variable tap_distance
     variable kit_liberty
-    variable pair_cell
     set out [dict get $settings out]
+    foreach output [outputs $settings] {
+        file delete $output
+    }
     file mkdir $out
     set scratch [file join $out limits.rpt]
     set views [dict get $settings views]
@@ -512,21 +523,28 @@ proc block::run {settings} {
     read_liberty $liberty_path
     # the 1.2 V domain's cells, for the SDC's driving cells only
     read_liberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib $kit_liberty]
-    read_verilog [dict get $settings netlist]
-    link_design [dict get $settings top]
+
+    # netlist and constraints
+    link [dict get $settings netlist] [dict get $settings top]
     set_dont_use [get_lib_cells sg13g2_*]
-    read_sdc [dict get $settings sdc]
+    read_constraints [dict get $settings sdc]
     set netlist [masters]
     if {[dict size $netlist] == 0} {
         error "netlist [dict get $settings netlist]: module [dict get $settings top] has no instance"
     }
+    check_connections $liberty
+    set declared [declared_domains [dict get $settings domains]]
+    set driving [driving_cells [file join $out constraints.sdc]]
+    set inputs [check_domains $liberty $declared $driving]
+    check_constants
+    default_drivers $inputs $driving
     set cell_area 0.0
     dict for {name master} $netlist {
         set cell_area [expr {$cell_area + [[[ord::get_db] findMaster $master] getWidth]
             * [[[ord::get_db] findMaster $master] getHeight] / 1e6}]
     }
 
-    # floorplan
+    # floorplan, end caps and taps
     set grid [grid $settings $cell_area]
     lassign [dict get $settings margin] margin_x margin_y
     lassign [dict get $grid core] left bottom
@@ -535,10 +553,11 @@ proc block::run {settings} {
             $margin_x $margin_y [expr {$left / 1000.0}] [expr {$bottom / 1000.0}]]
     }
     floorplan $grid
+    taps
+    check_capacity $settings $grid $cell_area
     make_tracks
 
-    # end caps, taps and supplies
-    tapcell -distance $tap_distance -tapcell_master ts33_tap -endcap_master ts33_tap
+    # supplies
     supplies
     check_vddl_stripes
     # after global_connect, which skips dont_touch instances
@@ -546,10 +565,12 @@ proc block::run {settings} {
 
     # placement and repair
     place_pins -hor_layers Metal3 -ver_layers Metal4
-    global_placement -density [dict get $settings density]
+    set share [format %.1f%% [expr {100.0 * [tcl::mathop::+ {*}[cell_widths]] / [tcl::mathop::+ {*}[segments]]}]]
+    place $share global_placement -density [dict get $settings density]
     set_wire_rc -signal -layers {Metal2 Metal3}
     set pairs [repair $liberty $vddl_nets $scratch]
-    detailed_placement
+    check_domains $liberty $declared $driving
+    place $share detailed_placement
     check_limits -placement $scratch
     check_masters $netlist repair
     filler_placement {ts33_fill_8 ts33_fill_4 ts33_fill_2 ts33_fill_1}
@@ -568,10 +589,11 @@ proc block::run {settings} {
     route_detailed $out
     check_masters $netlist routing
     check_supplies routing
+    check_routed_limits $scratch
 
     set core [expr {([lindex [dict get $grid core] 2] - $left) * ([lindex [dict get $grid core] 3] - $bottom) / 1e6}]
-    puts [format "block: %d rows of %d sites, %d netlist instances at %.1f%% of the core" \
-        [dict get $grid rows] [dict get $grid sites] [dict size $netlist] [expr {100 * $cell_area / $core}]]
+    puts [format "block: %s of %d sites, %d netlist instances at %.1f%% of the core" \
+        [plural [dict get $grid rows] row] [dict get $grid sites] [dict size $netlist] [expr {100 * $cell_area / $core}]]
     puts "block: $pairs ts33_inv_2 pairs from repair, [llength $vddl_nets] nets to VDDL-related pins left as drawn"
     set top [dict get $settings top]
     write_def [file join $out $top.def]

@@ -43,6 +43,7 @@ def arc_figures(library, name):
 
 def leakage(library, name):
     """{when: pW, the total over supplies}."""
+    library.cell_leakage(name)
     return {state_when(state): watts for state, watts in library.leakage(name).items()}
 
 

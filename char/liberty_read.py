@@ -226,7 +226,8 @@ class Library:
     def leakage(self, name):
         """{state: pW} with states as ((pin, level), ...) in the inputs' order, in the file's order
         of first appearance. Each group holds one state's total over every supply, so a group
-        per supply pin (related_pg_pin) is refused, as is a missing or repeated state."""
+        per supply pin (related_pg_pin) is refused, as is a missing or repeated state or one
+        below 0."""
         inputs = self.inputs(name)
         scale = self.leakage_scale()
         groups = self.cell(name).get_groups("leakage_power")
@@ -246,10 +247,31 @@ class Library:
                 self.fail(f"two leakage_power groups when '{when}'", name)
             if value is None:
                 self.fail(f"the leakage_power group when '{when}' has no value", name)
-            states[state] = number(value, f"{self.path}: {name}: leakage when '{when}'") * scale
+            watts = number(value, f"{self.path}: {name}: leakage when '{when}'")
+            if watts < 0:
+                self.fail(f"leakage when '{when}' is {text_of(value)}, below 0", name)
+            states[state] = watts * scale
 
         for levels in product((0, 1), repeat=len(inputs)):
             state = tuple(zip(inputs, levels))
             if state not in states:
                 self.fail(f"has no leakage_power group when '{state_when(state)}'", name)
         return states
+
+    def cell_leakage(self, name):
+        """cell_leakage_power in pW of a cell with states. Our Liberty writer gives the greatest
+        state's total, and it writes both to six significant digits, so they must agree to six.
+        It is kept out of leakage() because the leakage_op tests build Liberty without one."""
+        states = self.leakage(name)
+        given = self.one(self.cell(name), "cell_leakage_power", name)
+        if given is None:
+            self.fail("has leakage_power groups but no cell_leakage_power", name)
+        total = number(given, f"{self.path}: {name}: cell_leakage_power")
+        if total < 0:
+            self.fail(f"cell_leakage_power is {text_of(given)}, below 0", name)
+        total *= self.leakage_scale()
+        worst = max(states, key=states.get)
+        if f"{total:.6g}" != f"{states[worst]:.6g}":
+            self.fail(f"cell_leakage_power is {total:.6g} pW, not the greatest state's "
+                      f"{states[worst]:.6g} pW (when '{state_when(worst)}')", name)
+        return total

@@ -19,21 +19,25 @@ own settings, ``block/ts33_block.cfg``, and then ``python3 block/stream.py``::
     CONFIG=block/ts33_block.cfg openroad -exit -no_init block/flow.tcl
 
 The flow reads the kit's technology LEF, ``lef/ts33_site.lef``, the cell LEF and the slow Liberty, and
-the kit's slow 1.2 V Liberty for the SDC's driving cells. It then:
+the kit's slow 1.2 V Liberty for the SDC's driving cells. It deletes every file it writes into the
+output folder before it starts, so a failed run leaves nothing that a check could take for new, and
+``make block`` deletes ``build/block`` before it runs the flow. It then:
 
-#. links the netlist, reads the SDC and notes every instance's cell;
+#. links the netlist, reads the SDC and checks both (below), and notes every instance's cell;
 #. makes the rows asked on the site and row grid (below) and fails when the rows built differ;
-#. places ts33_tap as the end cap of every row and inside the rows with ``tapcell -distance 18``;
+#. places ts33_tap as the end cap of every row and inside the rows with ``tapcell -distance 18``, and
+   fails when the rows cannot hold the netlist's cells between the taps (below);
 #. builds the supplies with pdngen and fails unless both VDDL stripes are there (below);
-#. marks the netlist's instances, and every net that reaches a VDDL-related pin, dont_touch, and fails
-   when such a net is driven by a ts33 output, since every one swings to VDDH;
-#. places the pins on Metal3 and Metal4 and the cells globally, repairs (below), places in detail and
-   fills every gap with ts33_fill_8, _4, _2 and _1;
+#. marks the netlist's instances, and every net that reaches a VDDL-related pin, dont_touch;
+#. places the pins on Metal3 and Metal4 and the cells globally, repairs (below), runs the domain rule
+   again on what repair added, places in detail and fills every gap with ts33_fill_8, _4, _2 and _1;
 #. connects the supply pins of the repair's cells and the fill, which came after the first
    ``global_connect``, and fails if any instance has a supply pin on no net;
 #. routes signals on Metal3 to Metal5 (below), globally first, and fails on any max_capacitance or
    max_transition violation left, then in detail with ``-or_seed 1`` on one thread, and fails on any
    violation the router reports;
+#. extracts the routed block with OpenRCX and fails on any max_capacitance or max_transition
+   violation with the extracted parasitics (below);
 #. fails if an instance of the netlist is gone or has another cell, and writes ``TOP.def``, ``TOP.odb``
    and ``TOP.v`` into the output folder.
 
@@ -65,7 +69,11 @@ margin        space between die and core in um, one value or x and y (default 6.
 density       global placement's target density, a fraction or ``uniform`` (the default)
 views         folder holding ``lef/`` and ``lib/`` of ts33, by default the project's ``build`` (the
               project's root holds the committed views)
-out           output folder
+domains       the domain of top-level ports, as pairs of a port name or glob pattern and ``VDDL`` or
+              ``VDDH``, for example ``{in* VDDL iso VDDH}``; every pattern must match a port
+out           output folder, which must not hold the netlist, the SDC or the settings under a name
+              that the flow writes (``TOP.def``, ``TOP.odb``, ``TOP.v``, ``constraints.sdc``,
+              ``limits.rpt``, ``route_drc.rpt``, ``routed.spef``)
 ============  ==========================================================================================
 
 OpenROAD snaps a core whose corner is off the site and row grid, and a core that snaps upwards
@@ -74,32 +82,140 @@ rows (7.56 um) in y, prints a line when it moved one, and makes the core exactly
 block asked with margins of 5.0 um gets 5.28 by 7.56 um. With ``utilisation`` the sites per row are
 the fewest that hold the netlist's cells at that share.
 
+The rows must hold the netlist's cells between their taps and end caps. After the taps are placed, the
+flow packs the cells' widths into the free runs of each row, widest first, and fails when they do not
+fit. It then tries wider cores and names the fewest sites, or the largest utilisation, at which the
+cells pack and fill at most 90% of the free sites, because OpenROAD's placers failed on blocks that
+packed at 94% to 96%. With the 12 lanes of ``block_lanes`` in six rows, 70 sites fail the check, and
+71 pass it but fail detailed placement, where the flow names the share of the free sites that the
+cells fill (96.1%). The 76 sites that the check names place and route.
+
 To run a block of your own, write its netlist and SDC and a settings file beside them, for example
 ``doc/examples/shift_invert.cfg``, and run the flow from the project's root with ``CONFIG`` naming
 that file. ``doc/using.rst`` shows a run.
+
+What the flow refuses
+---------------------
+
+Before the floorplan the flow refuses a netlist or SDC that no user wants built. Each refusal is one
+line starting ``block:`` that names the instance, pin, net, port or SDC command, with exit status 1.
+
+The domain rule keeps 1.2 V and 3.3 V signals apart. Every net takes the domain of its driver: a cell
+output that of its ``related_power_pin`` (today every ts33 output is VDDH), and a primary input the
+domain that the setting ``domains`` declares, or else the one that its SDC driving cell implies (a kit
+``sg13g2_*`` cell is VDDL, a ts33 cell VDDH), or else that of its loads when they agree. A constant 0
+is valid in both domains. Every cell input, and every output port with a declared domain, must be in
+the domain of its net. The rule runs again after repair, so that the flow cannot itself put a 3.3 V
+cell on a 1.2 V net. Tie insertion will run it too, once the ties are built.
+
+==========================================  =============================================================
+netlist, SDC or settings                    the flow stops with
+==========================================  =============================================================
+a 1.2 V net on a VDDH input (no shifter)    ``domain: net in, from input port in (driven by sg13g2_buf_1
+                                            in the SDC), is a 1.2 V net and reaches invert/A, a 3.3 V
+                                            input; put a ts33 up-shifter between them``
+a 3.3 V net on a VDDL input                 ``domain: net inverted, driven by invert/Y (ts33_inv_1), is a
+                                            3.3 V net and reaches shift/A, a 1.2 V input, whose thin gate
+                                            must not see VDDH``
+a constant 1 on a VDDL input                ``domain: a constant 1 reaches shift/A, a 1.2 V input, and ts33
+                                            has no tie cell on VDDL``
+an input whose loads are in both domains    ``domain: input port in reaches 1.2 V inputs (shift/A) and
+                                            3.3 V inputs (invert/A); declare its domain with the setting
+                                            domains``
+a port declared against its driving cell    ``domain: port in is declared VDDH in the settings, but its
+                                            SDC driving cell sg13g2_buf_1 is a 1.2 V cell``
+a declared output port on the other domain  ``domain: net out, driven by drive/Y (ts33_inv_2), is a 3.3 V
+                                            net and reaches output port out, declared VDDL``
+a cell input left out or on no net          ``netlist: input A of instance invert (ts33_inv_1) is on no
+                                            net``
+a pin name that the cell lacks              ``netlist: instance invert has no pin IN (FILE line 9)``
+an output port that nothing drives          ``netlist: output port out is driven by nothing``
+a net with two drivers                      ``netlist: net both has 2 drivers: first/Y (ts33_inv_1),
+                                            second/Y (ts33_inv_1)``; two ``assign`` statements that
+                                            short two inputs give a net with two input ports
+a supply used as a signal (``.A(VDDL)``)    ``netlist: pin shift/A is on the supply VDDL, which is no
+                                            signal``
+a constant on a cell input or output port   ``netlist: pin clamp/ISO is tied to a constant 0, and ts33
+                                            has no tie cell yet``
+a kit cell among the ts33 cells             ``netlist: instance kit LEF master sg13g2_inv_1 not found.``,
+                                            OpenROAD's own error
+any warning of OpenSTA's while linking      ``netlist:`` and the warning
+an SDC pattern that matches nothing         ``sdc FILE: 'set_driving_cell ... [get_ports inp*]': port
+                                            'inp*' not found.``, and so for any warning or error of
+                                            ``read_sdc``
+a clock period of 0 or below                ``sdc FILE: clock clock has a period of 0.000000, not above
+                                            0``
+a domains pattern that matches no port      ``settings: domains names 'inp*', which matches no port of
+                                            the netlist``
+``netlist = x.v`` in the settings           ``settings FILE are not a Tcl dict of names and values: write
+                                            'netlist x.v', not 'netlist = x.v'``
+an out that would overwrite an input        ``settings FILE: out DIR would write DIR/blk.v, which is an
+                                            input of the flow``
+too few sites, or too high a utilisation    ``settings: utilisation 0.999 gives 2 rows of 175 sites,
+                                            which leave 302 sites between the taps and end caps, where
+                                            the netlist's cells need 348; a utilisation of at most 0.773
+                                            (226 sites) fits, with 10% of the free sites left to the
+                                            placers``
+==========================================  =============================================================
+
+The connectivity checks read OpenROAD's database, because Yosys's ``check`` with the ts33 Liberty read
+as ``-lib`` reports no problem for an input left out and counts no inout pin as a driver. An inout pin
+and an input or inout port count as drivers. OpenSTA only warns of a pin name that a cell lacks
+(STA-0201) and of an SDC pattern that matches nothing (STA-0366), and then drops the connection or the
+command, so the flow reads both with their messages caught and stops on any warning. It takes the SDC's
+driving cells from OpenSTA's own ``write_sdc`` (``constraints.sdc`` in the output folder).
+
+An input port of a known domain with no driving cell in the SDC would be driven ideally, and no limit
+could be over on its net. The flow drives it from ``sg13g2_buf_1`` if it is a 1.2 V input and from
+ts33_inv_1 if it is a 3.3 V one, and says so in the log::
+
+    block: input port in (1.2 V) has no driving cell in the SDC, so it is driven by sg13g2_buf_1
 
 Repair
 ------
 
 The flow checks max_capacitance and max_transition against the Liberty of the specification's one
-corner at process ss, today ``ts33_slow_1p08V_3p0V_125C``, where the library's limits are set. Wire
-parasitics come from the kit's LEF resistance and capacitance of Metal2 and Metal3. The SDC decides what drives the inputs.
-In the project's SDC the 1.2 V inputs are driven by the kit's sg13g2_buf_1 at its slow corner (1.08 V,
-125 C, the same VDDL as ours) and ``iso`` by ts33_inv_1, and every output drives 20 fF.
+corner at process ss, today ``ts33_slow_1p08V_3p0V_125C``, where the library's limits are set. Until
+the block is routed, wire parasitics are estimated from the kit's LEF resistance and capacitance of
+Metal2 and Metal3. The SDC decides what drives the inputs. In the project's SDC the 1.2 V inputs are
+driven by the kit's sg13g2_buf_1 at its slow corner (1.08 V, 125 C, the same VDDL as ours) and ``iso``
+by ts33_inv_1, and every output drives 20 fF.
 
 Two kinds of net must never be repaired. Resizing a netlist instance could turn ts33_inv_2 into
 ts33_inv_1, or a shifter into another cell with ``X = A``, and a VDDH buffer on a 1.2 V net would read
 a 1.08 V high as low, because its input switches at 1.32 to 1.39 V at VDDH 3.0 V. So every instance of
 the netlist is dont_touch, and so is every net that reaches a pin whose ``related_power_pin`` is VDDL.
-The flow reads these pins from the Liberty's own text, because OpenSTA keeps no related power pin
-for Tcl. A violation on such a net stops the flow with the net's name.
+The flow reads these pins from the Liberty's own text, because OpenSTA keeps no related power pin for
+Tcl. A violation on such a net stops the flow with the net's name.
 
 Every other net over a limit is split. Its loads, taken in order of position, are cut into groups of at
 most half of ts33_inv_2's max_capacitance (0.178 pF at the slow corner), which leaves the other half for
-the group's wire, and each group is fed by a pair of ts33_inv_2 placed at its middle. OpenROAD's
-``repair_design`` would do this with a buffer, but it stops with ``RSZ-0022 no buffers found`` on a
-library without one, and ts33_buf_1 is not built yet. A net whose load is the block's output port
-itself cannot be split, so a port loaded past its driver's limit stops the flow after placement.
+the group's wire. Each group is fed by a pair of ts33_inv_2 placed at its middle, named ``repair_N_a``
+and ``repair_N_b``, which drives the new net ``repair_N``. OpenROAD's ``repair_design`` would do this
+with a buffer, but it stops with ``RSZ-0022 no buffers found`` on a library without one, and ts33_buf_1
+is not built yet.
+
+Repair works in passes, and the block is timed again before each pass. A net can be over
+max_transition only because the edge on its driver's input is slow, so a pass splits only the nets
+whose drivers have no input net over a limit, and the others wait for a later pass. For example, 128
+isolation cells on one ``iso`` give an edge of about 10 ns, which puts every clamp's output over 1.5 ns
+as well. The first pass splits ``iso`` into seven pairs, and the next finds the outputs within their
+limit, so they are never split. A net is split again when its pairs still leave it over a limit, as in
+a long core where they are spread far apart. A net that is still over a limit after eight passes stops
+the flow with its name. A net whose only load is the block's output port cannot be split, so a port
+loaded past its driver's limit stops the flow after placement.
+
+OpenSTA leaves a capacitance less than 1 fF over its limit out of its list of violators and its
+counts. The flow therefore reads the check of every pin and counts each negative slack as a violation.
+
+After detailed routing the flow extracts the block with OpenRCX and the kit's rules
+(``libs.tech/librelane/openrcx/IHP_rcx_patterns.rules``, which the kit files as its nominal corner),
+writes the result to ``routed.spef`` in the output folder, and checks both limits again with OpenSTA
+reading that file. Extracted wires can be well above the estimate. In ``block_iso_wide``, ``iso`` is
+0.173 pF after global routing and 0.185 pF extracted, past ts33_inv_1's 0.178 pF, and the flow stops.
+Missing or unreadable rules, a net left out of the SPEF, or a driver without parasitics fails the block.
+Note that the rules are the kit's nominal ones, checked against the slow corner's Liberty, since the
+kit ships no worst-case RC rules for OpenRCX.
 
 Supplies
 --------
@@ -241,6 +357,18 @@ loses a stripe. It also edits the stripes of the 69.60 um block to test the chec
 or right, stripes that stop 0.01 um short of the outer rails, a stripe without vias, a missing end cap,
 and the DEF case above.
 
+signoff's routed check runs no antenna rules, so ``block/antenna.tcl`` runs the kit's KLayout
+antenna deck (``run_drc.py --antenna_only`` on one thread) on the merged GDS, in a run folder of its
+own, and reads the report that the deck writes. It prints one line starting ``antenna:`` and exits 1
+on any violation, naming the count, the first rule and where it lies. It also fails when the run
+cannot complete, that is when run_drc.py is missing or exits non-zero, the topcell is not in the GDS,
+or the report is missing or not in the deck's form. The routed block breaks none of the deck's 31
+rules, and ``tests/antenna.test`` also runs the check on one gate with a Metal2 wire just past and
+just inside Ant.b (a ratio of 200). ``make block``, and so ``make test``, runs it on the routed block
+and writes its line to ``build/block/antenna.rpt``::
+
+    tclsh block/antenna.tcl build/block/ts33_block.gds ts33_block build/block/antenna
+
 Tests of the flow
 -----------------
 
@@ -262,8 +390,29 @@ block_fanout        one 1.2 V input on 24 ts33_lsup_cc_1, 0.32 pF of pins past s
                     0.3 pF, which must stop the flow and name the net ``in``
 block_heavy         12 lanes whose outputs each drive 0.5 pF, past ts33_inv_2's limit, which must stop
                     the flow after placement
-block_domains       a ts33_inv_1 output on ts33_lsup_se_1's 1.2 V input, which must stop the flow
+block_domains       a 1.2 V input on ts33_inv_1, whose output drives ts33_lsup_se_1's 1.2 V input,
+                    which the domain rule must refuse
 ==================  ================================================================================
+
+``tests/repair.test`` tests the repair and the routed check on blocks of its own: ``block_iso``, 128
+isolation lanes on one ``iso``, whose first pass must split only ``iso`` (into seven pairs feeding 14
+and six times 19 ISO pins) and no clamp output, the same lanes in two rows, which need a second pass,
+an SDC limit on ``iso`` below one pair's input, which must stop the flow after eight passes naming
+``iso``, and ``block_iso_wide``, 15 lanes in four rows of 700 sites, which pass both estimates and must
+fail after routing. On a routed block it checks that OpenSTA uses the extracted capacitance, that a
+limit 0.2 fF below it fails and 0.2 fF above it passes, and that missing or garbled rules, a SPEF with
+a net left out, and an unrouted block fail.
+
+``tests/netlist.test`` runs the flow on one small netlist or SDC of ``tests/cases`` for each refusal
+in the table above, all with ports ``in`` (driven by sg13g2_buf_1) and ``hv`` (driven by ts33_inv_1),
+and checks each line printed. It also runs the domain rule on a database into which a ts33_inv_2 has
+been put on the 1.2 V net, as repair or tie insertion could, and on the same database before. The
+good netlist of the same shape, ``netlist_good.v``, must route clean with its SDC and with no driving
+cells, where the log names the default drivers. The room in the rows is tested with the 12 lanes of
+``block_lanes`` at six rows of 40, 70 and 71 sites and at a utilisation of 0.999 in one and two rows,
+and the utilisation that the one-row message names must route. ``tests/flow.test`` runs a good block
+and then a bad one into the same folder and checks that nothing of the first is left, and refuses an
+``out`` in the netlist's folder with the netlist kept unchanged.
 
 The same file feeds the floorplan of the old flow (core 70.0 um wide from 5.0 um margins, which
 OpenROAD snaps to five rows) and a row one site short to the rows check, which must fail both. It

@@ -219,3 +219,67 @@ for each, and no limit was eased.
      - low
      - The cell joins the block in the same change that builds it.
      - the routed block holding ts33_bidir_1, checked when that cell is built.
+
+Fourth review
+-------------
+
+After the third review's changes landed, trials from outside found that the block flow routes
+netlists that no user wants built and that edge energy is booked on the wrong edge of a cell whose
+static current depends on its state. The plan gained a domain rule and connectivity checks in the
+flow, a limit check after routing, an energy convention, a lower slew index and library-wide LEF and
+netlist views. A reading of the changed plan worked cases through it and reproduced findings 2 and 4
+with Yosys 0.69, OpenSTA 3.1.0 and OpenROAD on copies of the views. The plan was changed for each, and
+no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The domain rule as first written checks one direction only. ts33_inv_1's output on a shifter's
+       A, a 3.3 V port on A, or a constant 1 on the bidirectional buffer's EN puts 3.3 to 3.6 V on an
+       LV gate, and the flow's own tie insertion would add a VDDH tie after the check.
+     - high
+     - Every net takes its driver's domain and every load must match it. A constant 0 is valid in both
+       domains and a constant 1 on a VDDL pin is refused. The rule runs again after tie insertion and
+       repair.
+     - ``tests/netlist.test``: ``vddh-inverter-on-a``, ``vddh-port-on-a``, ``vddh-declared-port-on-a``
+       and ``one-on-a`` for the three netlists, ``domains-after-edit`` for a VDDH cell put on a VDDL
+       net. Tie insertion is pending as ``plan:block:tie_insertion``.
+   * - 2
+     - Yosys ``check -assert`` with the ts33 Liberty read as ``-lib`` reports no problem for
+       ``ts33_inv_1 u0 (.Y(y))`` and counts no inout pin as a driver, so a floating HV gate and a
+       second driver on a three-state PAD net pass.
+     - medium
+     - Connectivity is read on OpenROAD's database, and an inout pin counts as a driver.
+     - ``input-left-out``, ``input-open``, ``two-outputs`` and ``two-assigns`` in
+       ``tests/netlist.test``. The second driver on PAD comes with ts33_bidir_1.
+   * - 3
+     - With ``netlist blk.v``, ``top blk`` and ``out .`` beside the netlist, the routed Verilog is
+       ``./blk.v``, so deleting outputs before a run deletes the user's netlist.
+     - medium
+     - The settings check refuses an output path equal to an input.
+     - ``settings-out-netlist``, ``settings-out-sdc`` and ``flow-out-netlist`` in ``tests/flow.test``.
+   * - 4
+     - A library LEF placed in ``lef/`` beside the cell LEFs does not make a glob work: an unsorted
+       glob returned six cell LEFs before it, which then lack the site (ODB-0186), and every cell is
+       defined twice.
+     - medium
+     - The library LEF is the only LEF in ``lef/``.
+     - a test that places every cell after an unsorted Tcl glob and a Python glob of ``lef/``, built
+       with the library LEF, pending as ``plan:view:library_lef``.
+   * - 5
+     - With the energy convention of the plan, the bidirectional buffer's disable arc under its
+       resistive fixture books VDDH/R until the driver turns off (about 2.1 ns at typ through LS2),
+       2.3 pJ at typ and 3.1 pJ at slow with 10 kohm, against 0.15 to 0.27 pJ for a shifter edge, and
+       the figure scales with R.
+     - medium
+     - Three-state energy comes from a run with a capacitive load only, PAD starting at the opposite
+       rail.
+     - a test with ts33_bidir_1 that doubling R changes EN's energy by less than 5%, built with that
+       cell and pending as ``plan:test:three_state_energy``.

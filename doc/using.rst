@@ -414,12 +414,16 @@ Run it with ``sh doc/examples/shift_invert_block.sh``:
 
 ::
 
+    block: input port a (1.2 V) has no driving cell in the SDC, so it is driven by sg13g2_buf_1 in place of its set_input_transition
     block: 2 rows of 50 sites, 2 netlist instances at 20.0% of the core
     block: 0 ts33_inv_2 pairs from repair, 1 nets to VDDL-related pins left as drawn
 
 The routed block is ``build/examples/shift_invert/shift_invert.def``, with ``.odb`` and ``.v`` beside it.
-A net that reaches a shifter's ``A`` is a 1.2 V net, which the flow never buffers, so if the SDC's
-driver of ``a`` could not drive it within the slow Liberty's limits, the flow would stop and name ``a``.
+The SDC of the timing example gives ``a`` an input transition only, which would drive it ideally, so
+the flow drives it from the kit's sg13g2_buf_1 and says so. A net that reaches a shifter's ``A`` is a
+1.2 V net, which the flow never buffers, so if that driver could not drive it within the slow
+Liberty's limits, the flow would stop and name ``a``. The flow also refuses a netlist that puts a
+1.2 V net on a 3.3 V input, or the other way round, and other netlists that no one wants built.
 ``doc/block.rst`` gives every setting, the repair and the checks.
 
 Keeping the outputs current

@@ -12,6 +12,7 @@ file delete -force $scratch
 file mkdir $scratch
 namespace eval block {variable sourced 1}
 source $flow
+source [file join $root tests openroad.tcl]
 
 proc scratch_file {name text} {
     set path [file join $::scratch $name]
@@ -59,6 +60,48 @@ test settings-odd {a name without a value is an error} -body {
 test settings-twice {a setting given twice is an error} -body {
     settings_case twice "rows 7\nsites 60\nrows 6"
 } -returnCodes error -match glob -result {settings */twice.cfg name a setting twice}
+
+test settings-equals {settings written as name = value are not taken for a setting named twice} -body {
+    block::settings [scratch_file equals.cfg "netlist = block_lanes.v\ntop = block_lanes\nsdc = block_lanes.sdc\nrows = 2\nsites = 60\nout = build/x\n"]
+} -returnCodes error -match glob -result {settings */equals.cfg are not a Tcl dict of names and values: write 'netlist x.v', not 'netlist = x.v'}
+
+test settings-equals-joined {a name with = joined to it is refused the same way} -body {
+    settings_case joined "rows= 2\nsites 60"
+} -returnCodes error -match glob -result {settings */joined.cfg are not a Tcl dict of names and values: write *}
+
+test settings-equals-alone {a single line name = value is refused the same way} -body {
+    block::settings [scratch_file equals_alone.cfg "netlist = x.v\n"]
+} -returnCodes error -match glob -result {settings */equals_alone.cfg are not a Tcl dict of names and values*}
+
+test settings-domains {domains are taken as port patterns with their domain} -body {
+    dict get [settings_case domains "rows 2\nsites 60\ndomains {in* VDDL iso VDDH}"] domains
+} -result {in* VDDL iso VDDH}
+
+test settings-domains-default {without domains no port is declared} -body {
+    dict get [settings_case no_domains "rows 2\nsites 60"] domains
+} -result {}
+
+test settings-domains-unknown {a domain other than VDDL or VDDH is an error} -body {
+    settings_case domains_bad "rows 2\nsites 60\ndomains {in* VDD}"
+} -returnCodes error -match glob -result {settings *: domains gives port 'in*' the domain 'VDD', not VDDL or VDDH}
+
+test settings-domains-odd {domains without a domain for each pattern is an error} -body {
+    settings_case domains_odd "rows 2\nsites 60\ndomains {in* VDDL iso}"
+} -returnCodes error -match glob -result {settings *: domains is 'in\* VDDL iso', not pairs of a port pattern and VDDL or VDDH}
+
+test settings-out-netlist {an out that would write the routed Verilog over the netlist is an error} -body {
+    file mkdir [file join $scratch own]
+    file copy -force [file join $cases block_lanes.v] [file join $cases block_lanes.sdc] [file join $scratch own]
+    set path [scratch_file own/own.cfg "netlist block_lanes.v\ntop block_lanes\nsdc block_lanes.sdc\nrows 6\nsites 146\nout [file join $scratch own]\n"]
+    block::settings $path
+} -returnCodes error -match glob -result {settings */own/own.cfg: out */own would write */own/block_lanes.v, which is an input of the flow}
+
+test settings-out-sdc {an out that would write over the SDC is an error} -body {
+    file mkdir [file join $scratch sdc_out]
+    file copy -force [file join $cases block_lanes.sdc] [file join $scratch sdc_out constraints.sdc]
+    set path [scratch_file sdc_out/sdc_out.cfg "netlist [file join $cases block_lanes.v]\ntop block_lanes\nsdc constraints.sdc\nrows 6\nsites 146\nout [file join $scratch sdc_out]\n"]
+    block::settings $path
+} -returnCodes error -match glob -result {settings */sdc_out.cfg: out */sdc_out would write */sdc_out/constraints.sdc, which is an input of the flow}
 
 test settings-unknown {an unknown setting is an error naming it} -body {
     settings_case unknown "rows 7\nsites 60\ncolour red"
@@ -252,39 +295,6 @@ test route-absent {a missing report fails} -body {
 
 # OpenROAD
 
-# Runs body in an OpenROAD with the flow's procedures, the views and the netlist
-# read, the netlist linked and its SDC read, and returns the body's outcome
-proc in_openroad {name netlist top sdc body} {
-    set script [file join $::scratch $name.tcl]
-    set results [file join $::scratch $name.result]
-    set channel [open $script w]
-    puts $channel [list namespace eval block {variable sourced 1}]
-    puts $channel [list source $::flow]
-    puts $channel [list set results $results]
-    puts $channel [list set body $body]
-    puts $channel [list set slow $::slow]
-    puts $channel [list set setup [join [list \
-        [list read_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]] \
-        [list read_lef [file join $::root lef ts33_site.lef]] \
-        [list foreach lef [glob [file join $::root build lef ts33_*.lef]] {read_lef $lef}] \
-        [list read_liberty $::slow] \
-        [list read_liberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_slow_1p08V_125C.lib]] \
-        [list read_verilog $netlist] [list link_design $top] [list read_sdc $sdc]] \n]]
-    puts $channel {
-        set code [catch {eval $setup; eval $body} result]
-        set channel [open $results w]
-        puts $channel [list $code $result]
-        close $channel
-    }
-    close $channel
-    catch {exec openroad -exit -no_init -no_splash $script 2>@1} log
-    if {![file exists $results]} {
-        error "OpenROAD gave no outcome for $name: $log"
-    }
-    lassign [read_file $results] code result
-    return -code $code $result
-}
-
 # The old flow's floorplan: core 70.0 um wide, margins of 5.0 um, six rows
 test rows-snapped {a core off the grid snaps to five rows, and the rows check fails it} -body {
     in_openroad rows_snapped $cases/block_lanes.v block_lanes $cases/block_lanes.sdc {
@@ -347,12 +357,6 @@ test protect {the netlist's instances and the nets to VDDL-related pins are dont
     }
 } -result {32 {in[0]} 1 0 0 96}
 
-test protect-driven {a 1.2 V net driven by a ts33 output stops the flow} -body {
-    in_openroad protect_driven $cases/block_domains.v block_domains $cases/block_lanes.sdc {
-        block::protect [block::vddl_pins [block::liberty_pins $::slow]]
-    }
-} -returnCodes error -result {netlist: net inverted reaches a VDDL-related pin but is driven by invert/Y, a VDDH output}
-
 # route_lanes.def is a placement of the old flow where the detailed router kept a
 # Metal2 short on a VDDL rail for about 30 passes; eight must do now
 test route-rail {the placement that kept a short on a VDDL rail routes clean within eight passes} -body {
@@ -370,26 +374,6 @@ test route-rail {the placement that kept a short on a VDDL rail routes clean wit
 } -result {{outcome 0 {}}}
 
 # whole runs
-
-# The flow on settings: exit status and the lines it printed
-proc run_flow {settings} {
-    set saved [array get ::env]
-    unset -nocomplain ::env(CONFIG)
-    if {$settings ne ""} {
-        set ::env(CONFIG) $settings
-    }
-    set failed [catch {exec openroad -exit -no_init -no_splash $::flow 2>@1} output options]
-    unset -nocomplain ::env(CONFIG)
-    array set ::env $saved
-    set status 0
-    if {$failed} {
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            error $output
-        }
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    list $status [lsearch -all -inline -regexp [split $output \n] {^(block|usage):}]
-}
 
 set bus [run_flow $cases/block_bus.cfg]
 set bus_out [file join $root build test flow bus]
@@ -453,6 +437,28 @@ test flow-usage {without CONFIG the flow prints its usage and exits 1} -body {
 test flow-bad-settings {bad settings stop the flow with one line naming them} -body {
     run_flow [scratch_file flow_bad.cfg "netlist block_lanes.v\ntop block_lanes\n"]
 } -match glob -result {1 {{block: settings */flow_bad.cfg: no sdc}}}
+
+# A good run, then a bad one of the same block into the same folder: nothing of the first may
+# be left for a check to read as new
+test flow-stale-outputs {a failed run leaves no output of the run before it} -body {
+    set out [file join $scratch stale]
+    set good [scratch_file stale_good.cfg [join [list "netlist [file join $cases netlist_good.v]" "top netlist_good" \
+        "sdc [file join $cases netlist_cases.sdc]" "rows 2" "sites 60" "out $out"] \n]]
+    set bad [scratch_file stale_bad.cfg "[char::read_file $good]\ndomains {out VDDL}\n"]
+    set first [lindex [run_flow $good] 0]
+    set written [lsort [glob -nocomplain -directory $out -tails *]]
+    set second [lindex [run_flow $bad] 0]
+    list $first $written $second [lsort [glob -nocomplain -directory $out -tails *]]
+} -result {0 {constraints.sdc limits.rpt netlist_good.def netlist_good.odb netlist_good.v route_drc.rpt routed.spef} 1 constraints.sdc}
+
+test flow-out-netlist {the flow refuses an out in the netlist's own folder and keeps the netlist} -body {
+    set folder [file join $scratch keep]
+    file mkdir $folder
+    file copy -force [file join $cases netlist_good.v] [file join $cases netlist_cases.sdc] $folder
+    set before [char::read_file [file join $folder netlist_good.v]]
+    set result [run_flow [scratch_file keep/keep.cfg "netlist netlist_good.v\ntop netlist_good\nsdc netlist_cases.sdc\nrows 2\nsites 60\nout $folder\n"]]
+    list $result [expr {[char::read_file [file join $folder netlist_good.v]] eq $before}]
+} -match glob -result {{1 {{block: settings */keep/keep.cfg: out */keep would write */keep/netlist_good.v, which is an input of the flow}}} 1}
 
 test flow-no-views {a views folder without cell LEF stops the flow} -body {
     file mkdir [file join $scratch empty lef]

@@ -1,0 +1,4 @@
+# in is misspelt, so the pattern matches no port
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports inp*]
+set_driving_cell -lib_cell ts33_inv_1 -pin Y [get_ports hv]
+set_load 0.02 [all_outputs]

@@ -53,7 +53,7 @@ in `make test` also the layouts. It defaults to the count that `nproc` prints, f
 | `make extract` | writes every cell's extracted netlist to `build/extracted` with `signoff extract` |
 | `make characterise` | writes the Liberty of each corner to `build/lib` |
 | `make views` | builds the GDS, Liberty and Verilog views |
-| `make block` | places and routes the project's block into `build/block`; `CONFIG=SETTINGS openroad -exit -no_init block/flow.tcl` does the same for a block of your own (`doc/block.rst`) |
+| `make block` | places and routes the project's block into `build/block` and runs the kit's antenna deck on it; `CONFIG=SETTINGS openroad -exit -no_init block/flow.tcl` places and routes a block of your own (`doc/block.rst`) |
 | `make tests` | runs the own tests, `tclsh tests/all.tcl` |
 | `make views-update` | copies the rebuilt LEF, Liberty and Verilog over the committed ones |
 | `make datasheet` | writes `doc/datasheet.rst` from the Liberty files and signoff's bench figures, after `make test` |
