@@ -137,7 +137,7 @@ proc block::outputs {settings} {
     variable output_files
     set out [dict get $settings out]
     set top [dict get $settings top]
-    concat [lmap suffix {def odb v} {file join $out $top.$suffix}] \
+    concat [lmap suffix {def odb v def.unchecked odb.unchecked v.unchecked} {file join $out $top.$suffix}] \
         [lmap name $output_files {file join $out $name}]
 }
 
@@ -589,16 +589,23 @@ proc block::run {settings} {
     route_detailed $out
     check_masters $netlist routing
     check_supplies routing
+
+    # OpenRCX rewrites every wire it extracts and drops the detailed router's
+    # min-area patches, so the block is written before extraction, under names
+    # that it takes only once the routed check has passed.
+    set top [dict get $settings top]
+    write_def [file join $out $top.def.unchecked]
+    write_db [file join $out $top.odb.unchecked]
+    write_verilog [file join $out $top.v.unchecked]
     check_routed_limits $scratch
+    foreach suffix {def odb v} {
+        file rename [file join $out $top.$suffix.unchecked] [file join $out $top.$suffix]
+    }
 
     set core [expr {([lindex [dict get $grid core] 2] - $left) * ([lindex [dict get $grid core] 3] - $bottom) / 1e6}]
     puts [format "block: %s of %d sites, %d netlist instances at %.1f%% of the core" \
         [plural [dict get $grid rows] row] [dict get $grid sites] [dict size $netlist] [expr {100 * $cell_area / $core}]]
     puts "block: $pairs ts33_inv_2 pairs from repair, [llength $vddl_nets] nets to VDDL-related pins left as drawn"
-    set top [dict get $settings top]
-    write_def [file join $out $top.def]
-    write_db [file join $out $top.odb]
-    write_verilog [file join $out $top.v]
 }
 
 # The tests source this file to call the procedures one by one.

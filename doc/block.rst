@@ -72,8 +72,9 @@ views         folder holding ``lef/`` and ``lib/`` of ts33, by default the proje
 domains       the domain of top-level ports, as pairs of a port name or glob pattern and ``VDDL`` or
               ``VDDH``, for example ``{in* VDDL iso VDDH}``; every pattern must match a port
 out           output folder, which must not hold the netlist, the SDC or the settings under a name
-              that the flow writes (``TOP.def``, ``TOP.odb``, ``TOP.v``, ``constraints.sdc``,
-              ``limits.rpt``, ``route_drc.rpt``, ``routed.spef``)
+              that the flow writes (``TOP.def``, ``TOP.odb`` and ``TOP.v``, each also with
+              ``.unchecked`` added, ``constraints.sdc``, ``limits.rpt``, ``route_drc.rpt`` and
+              ``routed.spef``)
 ============  ==========================================================================================
 
 OpenROAD snaps a core whose corner is off the site and row grid, and a core that snaps upwards
@@ -214,6 +215,11 @@ writes the result to ``routed.spef`` in the output folder, and checks both limit
 reading that file. Extracted wires can be well above the estimate. In ``block_iso_wide``, ``iso`` is
 0.173 pF after global routing and 0.185 pF extracted, past ts33_inv_1's 0.178 pF, and the flow stops.
 Missing or unreadable rules, a net left out of the SPEF, or a driver without parasitics fails the block.
+OpenRCX rewrites every wire that it extracts and drops the detailed router's min-area patches, which
+the kit's DRC then flags (M2.d and M3.d on the project's block). The flow therefore writes the block
+before extraction, as ``TOP.def.unchecked``, ``TOP.odb.unchecked`` and ``TOP.v.unchecked``, and
+renames them to ``TOP.def``, ``TOP.odb`` and ``TOP.v`` once the routed check has passed. A block that
+fails it is left under the first names, for a look at the nets named.
 Note that the rules are the kit's nominal ones, checked against the slow corner's Liberty, since the
 kit ships no worst-case RC rules for OpenRCX.
 

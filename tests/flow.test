@@ -407,6 +407,29 @@ test flow-bus-supplies {every instance, pairs and fill too, has its supply pins 
     lmap net {VDDH VDDL VSS} {regexp "\n    - $net \\( PIN $net \\) \\( \\* $net \\) \\+ USE" $def}
 } -result {1 1 1}
 
+# OpenRCX rewrites the wires it extracts and drops the detailed router's min-area patches
+# (RECT in a DEF route), which the kit's DRC then flags as M2.d and M3.d, so the flow writes
+# the block before its routed check. The database is read again here, written, extracted and
+# written once more.
+proc patches {def} {
+    regexp {\nNETS .*\nEND NETS} [read_file $def] nets
+    regexp -all {RECT \(} $nets
+}
+test flow-bus-patches {the routed block is written with the router's patches, which extraction would drop} -body {
+    set folder [file join $scratch patches]
+    file mkdir $folder
+    set script [scratch_file patches.tcl [join [list \
+        [list namespace eval block {variable sourced 1}] [list source $flow] \
+        [list read_db [file join $bus_out block_bus.odb]] [list read_liberty $slow] \
+        [list read_liberty [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_slow_1p08V_125C.lib]] \
+        [list read_sdc [file join $cases block_bus.sdc]] [list write_def [file join $folder before.def]] \
+        [list block::check_routed_limits [file join $folder limits.rpt]] [list write_def [file join $folder after.def]]] \n]]
+    exec openroad -exit -no_init -no_splash $script 2>@1
+    set written [patches [file join $bus_out block_bus.def]]
+    list [expr {$written > 0}] [expr {$written == [patches [file join $folder before.def]]}] \
+        [patches [file join $folder after.def]]
+} -result {1 1 0}
+
 test flow-bus-checks {the bus block passes the rail and tap checks} -body {
     set ::env(BLOCK) [file join $bus_out block_bus.odb]
     set failed [catch {exec openroad -exit -no_init -no_splash [file join $root block def_checks.tcl] 2>@1} output]
