@@ -138,6 +138,7 @@ a supply used as a signal (``.A(VDDL)``)    ``netlist: pin shift/A is on the sup
                                             signal``
 a constant on a cell input or output port   ``netlist: pin clamp/ISO is tied to a constant 0, and ts33
                                             has no tie cell yet``
+a netlist that cannot be parsed             ``netlist FILE: FILE line 10, syntax error``
 a kit cell among the ts33 cells             ``netlist: instance kit LEF master sg13g2_inv_1 not found.``,
                                             OpenROAD's own error
 any warning of OpenSTA's while linking      ``netlist:`` and the warning
@@ -430,7 +431,9 @@ each limit.
 Figures
 -------
 
-From ``make test`` in ``.ci/run`` on a clean clone at commit e9e40c4, on 8 cores:
+From ``make test`` in ``.ci/run`` on a clean clone at commit 1fd2526, on 8 cores. The routed DEF is the
+same as at commit bf2f78a. The extracted figures were read from that run's ``routed.spef`` with
+OpenSTA (``read_spef``, then ``report_check_types -max_slew -max_capacitance``).
 
 ==========================  ==============================================================
 figure                      value
@@ -444,7 +447,10 @@ utilisation                 28.2% logic cells, 41.1% with the taps
 repair                      no net over a limit, so no ts33_inv_2 pair
 nets to VDDL-related pins   8, left as drawn
 detailed routing            0 violations
+limits after routing        worst transition 0.438 ns (invert_6/A) of 1.5 ns; ``iso``
+                            0.0278 pF of ts33_inv_1's 0.1777 pF
+antenna deck                0 violations in 31 rules
 worst tap distance          16.32 um (drive_1)
-routed check                DRC clean, LVS 128 devices match
-block stage                 5 s (OpenROAD on one thread)
+routed check                DRC clean, LVS 108 devices match
+block stage                 10 s (OpenROAD on one thread and the antenna deck)
 ==========================  ==============================================================

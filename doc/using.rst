@@ -435,4 +435,5 @@ by 1% of the shown value and the spacing between words is free. The test also co
 delays and transitions with the typical Liberty at the same grid point, within 5%, and checks that
 every excerpt above is still in its file. When the Liberty files or the netlists are rebuilt,
 ``tclsh tests/examples.tcl print`` runs every example and prints its block, ready to paste over the one
-here. The outputs shown were printed that way on the build of commit f77bb3b.
+here. The outputs shown were printed that way on the build of commit f77bb3b, and the block's on the
+build of commit 1fd2526.

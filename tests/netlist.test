@@ -146,6 +146,14 @@ test pin-unknown {a pin name the cell lacks stops the flow naming the instance a
     run_case pin_unknown netlist_pin_unknown.v
 } -match glob -result {1 {{block: netlist: instance invert has no pin IN (*/tests/cases/netlist_pin_unknown.v line 9)}}}
 
+test netlist-garbled {a netlist that cannot be parsed stops the flow naming its line} -body {
+    run_case garbled netlist_garbled.v
+} -match glob -result {1 {{block: netlist */tests/cases/netlist_garbled.v: */tests/cases/netlist_garbled.v line 10, syntax error}}}
+
+test sdc-absent {an SDC that is not there stops the flow} -body {
+    run_flow [case_settings sdc_absent netlist_good.v netlist_absent.sdc]
+} -match glob -result {1 {{block: settings *: sdc */tests/cases/netlist_absent.sdc does not exist}}}
+
 test kit-cell {a kit cell in the netlist stops the flow naming the instance} -body {
     run_case kit_cell netlist_kit_cell.v
 } -result {1 {{block: netlist: instance kit LEF master sg13g2_inv_1 not found.}}}
