@@ -40,6 +40,8 @@ def watts_of(library, name, groups):
         if value is None:
             library.fail(f"the leakage_power group when '{text_of(when)}' has no value", name)
         value = number(value, f"{library.path}: {name}: leakage when '{text_of(when)}'")
+        if value < 0:
+            library.fail(f"leakage when '{text_of(when)}' is {value:g}, below 0", name)
         states[state] = states.get(state, 0.0) + value * scale
     for levels in product((0, 1), repeat=len(inputs)):
         state = tuple(zip(inputs, levels))

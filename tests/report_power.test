@@ -98,6 +98,7 @@ proc judged {name} {
             lappend pairs [write_case scaled_$factor.lib [scaled $::liberty_text ts33_isolo_1 A&!ISO $factor]] \
                 $::typical_log
         }
+        lappend pairs [write_case negative_state.lib [scaled $::liberty_text ts33_isolo_1 A&!ISO -1]] $::typical_log
         foreach {case text} [list \
                 missing_instance.log [regsub -line {^.* ts33_lsup_se_1_A1\n} $log ""] \
                 garbled_line.log [regsub -line {^(.*) \S+ (\S+ ts33_inv_2_A0)$} $log {\1 n/a \2}] \
@@ -121,6 +122,11 @@ foreach {factor fails} {1.015 1 1.005 0 0.985 1 0.995 0} {
             [llength [lsearch -all -regexp $lines {: 12 states within 1% of }]]
     } -result [expr {$fails ? {1 0} : {0 1}}]
 }
+
+# A negative state would be judged equal to OpenSTA's figure, which reads the same Liberty
+test negative-state {a Liberty state below 0 fails, naming it} -body {
+    judged negative_state
+} -match glob -result {{report_power: *negative_state.lib: ts33_isolo_1: leakage when 'A&!ISO' is -*, below 0}}
 
 # a report with a fault
 
