@@ -8,99 +8,25 @@ namespace eval antenna {
     variable python python3
 }
 
-# XML
+package require tdom
 
-proc antenna::decode {text} {
-    set decoded {}
-    while {[regexp -indices {&(#x[0-9A-Fa-f]+|#[0-9]+|lt|gt|quot|apos|amp);} $text span name]} {
-        lassign $span first last
-        set name [string range $text {*}$name]
-        append decoded [string range $text 0 $first-1]
-        switch -glob -- $name {
-            #x* {append decoded [format %c [expr {"0x[string range $name 2 end]"}]]}
-            #* {append decoded [format %c [scan [string range $name 1 end] %d]]}
-            default {append decoded [string map {lt < gt > quot \" apos ' amp &} $name]}
-        }
-        set text [string range $text $last+1 end]
-    }
-    append decoded $text
-}
-
-# An element is {tag text children}. Attributes are dropped, since the
-# report has none that we read.
-proc antenna::parse_xml {text} {
-    set stack [list [list {} {} {}]]
-    set position 0
-    foreach span [regexp -all -indices -inline {<[^<>]*>} $text] {
-        lassign $span first last
-        set between [string range $text $position $first-1]
-        set position [expr {$last + 1}]
-        set token [string range $text $first $last]
-        if {[string first < $between] >= 0} {
-            error "a stray < before $token"
-        }
-        if {[string trim $between] ne ""} {
-            if {[llength $stack] == 1} {
-                error "text outside the root element"
-            }
-            lset stack end 1 "[lindex $stack end 1][decode $between]"
-        }
-
-        if {[regexp {^<\?.*\?>$} $token] || [regexp {^<!--.*-->$} $token]} {
-            continue
-        }
-        if {[regexp {^</([\w.:-]+)\s*>$} $token -> tag]} {
-            if {[llength $stack] == 1 || [lindex $stack end 0] ne $tag} {
-                error "</$tag> does not close an open element"
-            }
-            set element [lindex $stack end]
-            set stack [lrange $stack 0 end-1]
-            lset stack end 2 [list {*}[lindex $stack end 2] $element]
-            continue
-        }
-        if {![regexp {^<([\w.:-]+)(\s[^>]*?)?(/?)>$} $token -> tag - empty]} {
-            error "cannot read the tag $token"
-        }
-        if {[llength $stack] == 1 && [llength [lindex $stack 0 2]] > 0} {
-            error "a second root element <$tag>"
-        }
-        if {$empty eq "/"} {
-            lset stack end 2 [list {*}[lindex $stack end 2] [list $tag {} {}]]
-        } else {
-            lappend stack [list $tag {} {}]
-        }
-    }
-
-    if {[string trim [string range $text $position end]] ne ""} {
-        error "text after the last tag"
-    }
-    if {[llength $stack] > 1} {
-        error "<[lindex $stack end 0]> is not closed"
-    }
-    if {[llength [lindex $stack 0 2]] != 1} {
-        error "no root element"
-    }
-    lindex $stack 0 2 0
-}
+# XML, read with tdom
 
 proc antenna::children {element tag} {
-    lmap child [lindex $element 2] {
-        if {[lindex $child 0] ne $tag} continue
-        set child
-    }
+    $element selectNodes $tag
 }
 
 # The one child of that tag, which must be there
 proc antenna::child {element tag} {
     set found [children $element $tag]
     if {[llength $found] != 1} {
-        error "<[lindex $element 0]> holds [llength $found] <$tag>, not one"
+        error "<[$element nodeName]> holds [llength $found] <$tag>, not one"
     }
     lindex $found 0
 }
 
 proc antenna::text {element tag} {
-    string trim [lindex [child $element $tag] 1]
+    string trim [[child $element $tag] text]
 }
 
 # report
@@ -121,9 +47,12 @@ proc antenna::read_report {path topcell} {
     }
 
     if {[catch {
-        set root [parse_xml $text]
-        if {[lindex $root 0] ne "report-database"} {
-            error "root element <[lindex $root 0]>, not <report-database>"
+        if {[catch {dom parse $text} document]} {
+            error "not XML: [lindex [split $document \n] 0]"
+        }
+        set root [$document documentElement]
+        if {[$root nodeName] ne "report-database"} {
+            error "root element <[$root nodeName]>, not <report-database>"
         }
         set generator [text $root generator]
         if {![regexp {antenna\.drc'?$} $generator]} {
@@ -172,7 +101,7 @@ proc antenna::read_report {path topcell} {
             }
             set box {}
             foreach value [children [child $item values] value] {
-                if {[regexp {^\s*(?:polygon|box|edge|edge-pair):\s*\((.*)\)\s*$} [lindex $value 1] -> points]} {
+                if {[regexp {^\s*(?:polygon|box|edge|edge-pair):\s*\((.*)\)\s*$} [$value text] -> points]} {
                     set box [bounds $points]
                     break
                 }
@@ -182,6 +111,7 @@ proc antenna::read_report {path topcell} {
             }
             lappend violations [list $rule $cell $box]
         }
+        $document delete
     } message]} {
         error "report $path: $message"
     }

@@ -386,8 +386,7 @@ proc block::trial {settings sites cell_area widths} {
             odb::dbInst_destroy $inst
         }
     }
-    foreach command [list [list initialize_floorplan -die_area [microns [dict get $trial die]] \
-            -core_area [microns [dict get $trial core]] -site ts33_site] block::taps] {
+    foreach command [list [list block::floorplan $trial] block::taps] {
         if {[catch {tee -quiet -variable discarded $command} message]} {
             puts $discarded
             error $message

@@ -7,15 +7,23 @@ namespace eval block {
     variable default_drivers {VDDL {sg13g2_buf_1 X} VDDH {ts33_inv_1 Y}}
 }
 
-# Runs command with OpenROAD's messages caught, prints them to the log and
-# returns them. An error raised by the command is given the text of its own
-# [ERROR] line, because OpenROAD's error carries only its code.
-proc block::caught {command} {
+# Runs command with OpenROAD's messages caught and printed to the log, and
+# returns {failed message text}: whether it raised an error, the error, and
+# the messages
+proc block::captured {command} {
     set failed [catch {tee -quiet -variable text $command} message]
     if {![info exists text]} {
         set text ""
     }
     puts -nonewline $text
+    list $failed $message $text
+}
+
+# Runs command as captured does and returns its messages. An error raised by
+# the command is given the text of its own [ERROR] line, because OpenROAD's
+# error carries only its code.
+proc block::caught {command} {
+    lassign [captured $command] failed message text
     if {$failed} {
         if {[regexp -line {^\[ERROR [A-Z]+-\d+\] (.*)$} $text -> line]} {
             error $line
@@ -50,11 +58,7 @@ proc block::link {netlist top} {
 # told with the command that raised it. OpenSTA only warns of a pattern that
 # matches nothing (STA-0366) and then drops the command.
 proc block::read_constraints {sdc} {
-    set failed [catch {tee -quiet -variable text [list read_sdc -echo $sdc]} message]
-    if {![info exists text]} {
-        set text ""
-    }
-    puts -nonewline $text
+    lassign [captured [list read_sdc -echo $sdc]] failed message text
     set command ""
     foreach line [split $text \n] {
         if {[regexp {^\[(WARNING|ERROR) [A-Z]+-\d+\] (.*)$} $line -> kind said]} {

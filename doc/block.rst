@@ -366,7 +366,7 @@ and the DEF case above.
 
 signoff's routed check runs no antenna rules, so ``block/antenna.tcl`` runs the kit's KLayout
 antenna deck (``run_drc.py --antenna_only`` on one thread) on the merged GDS, in a run folder of its
-own, and reads the report that the deck writes. It prints one line starting ``antenna:`` and exits 1
+own, and reads the report that the deck writes with tdom. It prints one line starting ``antenna:`` and exits 1
 on any violation, naming the count, the first rule and where it lies. It also fails when the run
 cannot complete, that is when run_drc.py is missing or exits non-zero, the topcell is not in the GDS,
 or the report is missing or not in the deck's form. The routed block breaks none of the deck's 31

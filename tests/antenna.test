@@ -159,7 +159,7 @@ test read-empty {an empty report is an error} -body {
 
 test read-cut {a report cut off inside an item is an error} -body {
     antenna::read_report $cases/antenna_cut.lyrdb ts33_block
-} -returnCodes error -match glob -result {report */antenna_cut.lyrdb: text after the last tag}
+} -returnCodes error -match glob -result {report */antenna_cut.lyrdb: not XML: error "no element found" at line 53 character 13}
 
 test read-no-categories {a report without categories is an error} -body {
     antenna::read_report $cases/antenna_no_categories.lyrdb ts33_block

@@ -33,7 +33,7 @@ logic to check, so signoff runs a stated bench on it in place of its logic and a
 ## Tools
 
 The build needs the ihp-sg13g2 kit under `$PDK_ROOT`, Magic, KLayout, Netgen, ngspice, OpenROAD for the
-block, Tcl 8.6, Python 3 with the packages liberty-parser and klayout (the KLayout Python module) from
+block, Tcl 8.6 with tdom (Debian package tdom, for the antenna deck's report), Python 3 with the packages liberty-parser and klayout (the KLayout Python module) from
 PyPI, and the sign-off command `signoff`. The own tests also run Yosys and OpenSTA (`sta`), on the
 examples of `doc/using.rst` and on the Liberty files as a user's flow reads them. `signoff run signoff/ts33.toml` is the project's sign-off. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
