@@ -126,7 +126,7 @@ tools:
 	done
 	@python3 -c 'import liberty.parser, klayout.db' 2> /dev/null || \
 		{ echo "make: python3 cannot import liberty.parser and klayout.db (pip packages liberty-parser and klayout)" >&2; exit 1; }
-	@echo 'package require tdom' | tclsh > /dev/null 2>&1 || \
+	@echo 'exit [catch {package require tdom}]' | tclsh > /dev/null 2>&1 || \
 		{ echo "make: tclsh cannot load the package tdom (Debian package tdom)" >&2; exit 1; }
 
 clean:
