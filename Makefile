@@ -5,13 +5,14 @@ LOGIC := ts33_inv_1 ts33_inv_2 ts33_lsup_se_1 ts33_lsup_cc_1 ts33_isolo_1
 CORNERS := typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C
 TYPICAL := build/lib/ts33_typ_1p2V_3p3V_25C.lib
 JOBS ?= $(shell nproc)
-TOOLS := magic signoff ngspice openroad sta yosys tclsh python3
+TOOLS := magic signoff ngspice openroad sta yosys klayout tclsh python3
 CHAR := char/char.tcl char/corners.tcl char/cells.tcl char/sim.tcl char/jobs.tcl char/liberty.tcl
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/ts33_%.lib)
 VERILOG := $(LOGIC:%=build/verilog/%.v)
+LEF := build/lef/ts33.lef
 BLOCK := build/block/ts33_block.odb
 
 # prints how long a stage took, for the CI budget
@@ -27,7 +28,7 @@ endef
 
 all: views block
 
-layout: $(GDS)
+layout: $(GDS) $(LEF)
 
 # Magic exits 0 after an error in its script and may write a LEF elsewhere,
 # so the old views go first and the exit code, both views, the log and the
@@ -56,6 +57,10 @@ build/gds/%.gds: layout/cells/%.tcl $(wildcard layout/lib/*.tcl) layout/build.tc
 		exit 1; \
 	fi
 
+# the site, then every cell in the order of CELLS; Magic writes the cell LEFs with the GDS
+$(LEF): layout/library_lef.tcl layout/ts33_site.lef $(GDS)
+	tclsh layout/library_lef.tcl $@ layout/ts33_site.lef $(CELLS:%=build/lef/%.lef)
+
 extract: $(EXTRACTED)
 
 # one signoff run extracts every cell
@@ -74,7 +79,11 @@ build/verilog/%.v: verilog/%.v $(TYPICAL) char/specify.py | tools
 	@mkdir -p build/verilog
 	python3 char/specify.py $(TYPICAL) $< $@
 
-views: $(GDS) $(LIBS) $(VERILOG)
+# every cell's schematic in the order of CELLS, for a user's LVS of a block
+build/cdl/ts33.cdl: cells/library_netlist.tcl $(CELLS:%=cells/%.spice) | tools
+	tclsh cells/library_netlist.tcl cells $@ $(CELLS)
+
+views: $(GDS) $(LEF) $(LIBS) $(VERILOG) build/cdl/ts33.cdl
 
 block: $(BLOCK) build/block/ts33_block.gds build/block/antenna.rpt
 
@@ -85,7 +94,7 @@ build/block/antenna.rpt: build/block/ts33_block.gds block/antenna.tcl | tools
 
 # the flow writes the DEF, the database and the netlist together; the old block goes
 # first, so that a failed run leaves nothing that a check could take for new
-$(BLOCK): block/flow.tcl block/supplies.tcl block/repair.tcl block/netlist.tcl block/ts33_block.cfg block/ts33_block.v block/ts33_block.sdc $(GDS) $(LIBS) | tools
+$(BLOCK): block/flow.tcl block/supplies.tcl block/repair.tcl block/netlist.tcl block/ts33_block.cfg block/ts33_block.v block/ts33_block.sdc $(GDS) $(LEF) $(LIBS) | tools
 	@rm -rf build/block
 	@mkdir -p build/log
 	CONFIG=block/ts33_block.cfg openroad -exit -no_init block/flow.tcl > build/log/block.log 2>&1 || { tail -30 build/log/block.log; exit 1; }
@@ -96,9 +105,10 @@ build/block/ts33_block.gds: $(BLOCK) block/stream.py | tools
 
 # copy rebuilt views over the committed ones after a change
 views-update: views
-	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(LEF) lef/
 	mkdir -p lib && cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
+	mkdir -p cdl && cp build/cdl/ts33.cdl cdl/
 
 tests: tools
 	tclsh tests/all.tcl

@@ -508,14 +508,11 @@ proc block::run {settings} {
     # views
     set_thread_count 1
     read_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
-    read_lef [file join $root lef ts33_site.lef]
-    set lefs [lsearch -all -inline -not [lsort [glob -nocomplain -directory [file join $views lef] ts33_*.lef]] *ts33_site.lef]
-    if {[llength $lefs] == 0} {
-        error "no cell LEF in [file join $views lef]"
+    set lef [file join $views lef ts33.lef]
+    if {![file isfile $lef]} {
+        error "no library LEF $lef"
     }
-    foreach lef $lefs {
-        read_lef $lef
-    }
+    read_lef $lef
     set corner [char::limit_corner [char::corners [file join $root signoff ts33.limits.toml]]]
     set liberty_path [file join $views lib ts33_$corner.lib]
     set liberty [liberty_pins $liberty_path]

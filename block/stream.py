@@ -20,10 +20,12 @@ def main(def_path, gds_dir, out_path):
     for path in gds_files:
         cells.read(path)
 
+    library_lef = os.path.abspath("build/lef/ts33.lef")
+    if not os.path.isfile(library_lef):
+        raise SystemExit(f"stream: no library LEF {library_lef}")
     config = db.LEFDEFReaderConfiguration()
     config.map_file = os.path.join(kit, "libs.tech", "klayout", "tech", "sg13g2.map")
-    config.lef_files = [os.path.join(kit, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef"),
-                        os.path.abspath("lef/ts33_site.lef")] + sorted(os.path.abspath(path) for path in glob.glob("build/lef/ts33_*.lef"))
+    config.lef_files = [os.path.join(kit, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef"), library_lef]
     config.macro_layouts = [cells]
     # take every macro from its GDS; a macro without one is an error below
     config.macro_resolution_mode = 2

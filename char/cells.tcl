@@ -18,22 +18,30 @@ proc char::family {name slews loads {settle 5.0}} {
 
 # cell NAME key value ...: ports in schematic order, inputs with their supply,
 # outputs with their function (a Tcl expression over the inputs) and family; a
-# shifter gives its data inputs and the VDDL and VDDH ranges it is built for, and an
-# isolation cell its data and enable pins
+# shifter gives its data inputs and the VDDL and VDDH ranges it is built for, an
+# isolation cell its data and enable pins, and a filler filler 1
 proc char::cell {name args} {
     variable cells
-    set defaults {inputs {} outputs {} family "" supplies {VDDH VDDL} ground VSS logic 1 shifter {} isolation {}}
+    set defaults {inputs {} outputs {} family "" supplies {VDDH VDDL} ground VSS logic 1 filler 0 shifter {} isolation {}}
     dict set cells $name [dict merge $defaults $args]
+}
+
+# Every family's slews start at 5 ps, below the fastest edge that a kit cell gives at a
+# ts33 input in OpenSTA: 8.6 ps at the typical corner, 11.6 ps at the slow one and 7.1 ps
+# with the kit's fast Liberty, from sg13g2_inv_8 falling into ts33_lsup_se_1's A
+# (tests/slew_index.test finds it again). Above it the index ends at max_transition.
+namespace eval char {
+    variable slews {0.005 0.2 0.6 1.5}
 }
 
 # Loads run from a lone light pin to past max_capacitance, where the slow corner's slowest
 # transition reaches max_transition: near 0.155 pF for ts33_inv_1
-char::family hv_gate {0.05 0.2 0.6 1.5} {0.001 0.01 0.05 0.2}
+char::family hv_gate $char::slews {0.001 0.01 0.05 0.2}
 
 # Twice the drive, so twice the loads, but starting at 4 fF. With a 1.5 ns input edge ts33_inv_2's Y
 # passes 50% before A does below about 3 fF at the typical corner, and the characteriser refuses a
 # negative delay. One ts33_inv_1 input is already 5.7 fF.
-char::family hv_gate_2 {0.05 0.2 0.6 1.5} {0.004 0.02 0.1 0.4}
+char::family hv_gate_2 $char::slews {0.004 0.02 0.1 0.4}
 
 char::cell ts33_inv_1 \
     ports {A Y VDDH VDDL VSS} \
@@ -52,7 +60,7 @@ char::cell ts33_inv_2 \
 # Up-shifters drive an HV gate or more, and their output inverters reach max_transition
 # between 0.09 pF (ts33_isolo_1) and 0.2 pF (ts33_lsup_se_1) at the slow corner. Only P1
 # charges the single-ended shifter's inner node, so an edge is given 10 ns to settle.
-char::family lsup {0.05 0.2 0.6 1.5} {0.005 0.02 0.06 0.25} 10.0
+char::family lsup $char::slews {0.005 0.02 0.06 0.25} 10.0
 
 foreach shifter {ts33_lsup_cc_1 ts33_lsup_se_1} {
     char::cell $shifter \
@@ -81,7 +89,8 @@ char::cell ts33_tap \
 foreach sites {1 2 4 8} {
     char::cell ts33_fill_$sites \
         ports {VDDH VDDL VSS} \
-        logic 0
+        logic 0 \
+        filler 1
 }
 
 proc char::cell_info {name} {

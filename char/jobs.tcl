@@ -80,14 +80,10 @@ proc char::arc_job {folder cell corner input side netlist} {
                 }
                 foreach supply $supplies {
                     set source v[string tolower $supply]
-                    # the standing current is a mean over the last ns before the edge, because
-                    # the source current rings by tens of nA from step to step
-                    foreach {name measure} [list \
-                            q${index}_$supply "integ i($source) from=${start}n to=${end}n" \
-                            i${index}_$supply "avg i($source) from=[expr {$start - 1.0}]n to=${start}n"] {
-                        lappend lines "meas tran $name $measure" "echo \"result ${name}_$point \$&$name\""
-                        lappend expected ${name}_$point
-                    }
+                    set name q${index}_$supply
+                    lappend lines "meas tran $name integ i($source) from=${start}n to=${end}n" \
+                        "echo \"result ${name}_$point \$&$name\""
+                    lappend expected ${name}_$point
                 }
             }
             incr j
@@ -97,15 +93,46 @@ proc char::arc_job {folder cell corner input side netlist} {
     lappend lines .endc .end
     write_deck $folder arc.sp $lines
     set results [parse_results [run_ngspice $folder arc.sp] $expected]
-    return [arc_figures $cell $corner $input $switching $results]
+    return [arc_figures $cell $corner $input $switching $results [standing $folder $cell $corner $input $side $netlist]]
+}
+
+# Standing current (A, delivered) of each supply with the input low (0) and high (1) and
+# the side state held: the operating point that gives the state's leakage. Taken from a
+# transient instead, the current rang by tens of nA from step to step, and at the end of
+# a window it still held the tail of a slow node's charging.
+proc char::standing {folder cell corner input side netlist} {
+    set info [cell_info $cell]
+    set currents {}
+    foreach level {0 1} {
+        set vector {}
+        foreach {pin supply} [dict get $info inputs] {
+            dict set vector $pin [expr {$pin eq $input ? $level : [dict get $side $pin]}]
+        }
+        set power [leakage_job [file join $folder state_$level] $cell $corner $vector $netlist]
+        foreach supply [dict get $info supplies] {
+            dict set currents $level $supply [expr {[dict get $power $supply] * 1e-12 / [supply_volts $corner $supply]}]
+        }
+    }
+    return $currents
+}
+
+# Energy (J) that one supply gives an edge beyond its standing currents: the charge that
+# it delivers over the window less the current of the state before the edge up to the
+# input's 50% crossing and of the state after it from there to the window's end. The
+# charge is the source's, negative when the supply delivers; the currents are delivered
+# (A); times in ns.
+proc char::supply_energy {volts charge before after start cross end} {
+    set standing [expr {($before * ($cross - $start) + $after * ($end - $cross)) * 1e-9}]
+    return [expr {$volts * (-$charge - $standing)}]
 }
 
 proc char::write_deck {folder name lines} {
     write_file [file join $folder $name] [join $lines \n]\n
 }
 
-# Delay, slew and internal energy tables from one arc job's raw results
-proc char::arc_figures {cell corner input switching results} {
+# Delay, slew and internal energy tables from one arc job's raw results and the standing
+# currents of its two input levels
+proc char::arc_figures {cell corner input switching results standing} {
     set info [cell_info $cell]
     set grid [grid $cell]
     set vdd [dict get $corner vdd]
@@ -121,12 +148,15 @@ proc char::arc_figures {cell corner input switching results} {
                 if {![dict exists $switching $edge]} {
                     continue
                 }
+                # the input crosses 50% half its ramp after the edge starts
+                set cross [expr {$start + [dict get $times ramp] / 2.0}]
+                set from [expr {$edge eq "rise" ? 0 : 1}]
                 set energy 0.0
                 foreach supply [dict get $info supplies] {
-                    set volts [supply_volts $corner $supply]
-                    set charge [expr {-[dict get $results q${index}_${supply}_$point]}]
-                    set leakage [expr {-[dict get $results i${index}_${supply}_$point] * ($end - $start) * 1e-9}]
-                    set energy [expr {$energy + $volts * ($charge - $leakage)}]
+                    set energy [expr {$energy + [supply_energy [supply_volts $corner $supply] \
+                        [dict get $results q${index}_${supply}_$point] \
+                        [dict get $standing $from $supply] [dict get $standing [expr {1 - $from}] $supply] \
+                        $start $cross $end]}]
                 }
                 foreach {output outedge} [dict get $switching $edge] {
                     set rail [expr {$outedge eq "rise" ? $vdd : 0.0}]

@@ -327,6 +327,9 @@ proc char::cell_lines {cell figures limits} {
     set lines [list "  cell ($cell) \{" "    area : [dict get $figures area];"]
     if {![dict get $info logic]} {
         lappend lines "    dont_use : true;" "    dont_touch : true;"
+        if {[dict get $info filler]} {
+            lappend lines "    is_filler_cell : true;"
+        }
     } elseif {[low_side $cell]} {
         lappend lines "    dont_use : true;"
     }

@@ -18,7 +18,7 @@ own settings, ``block/ts33_block.cfg``, and then ``python3 block/stream.py``::
 
     CONFIG=block/ts33_block.cfg openroad -exit -no_init block/flow.tcl
 
-The flow reads the kit's technology LEF, ``lef/ts33_site.lef``, the cell LEF and the slow Liberty, and
+The flow reads the kit's technology LEF, the library LEF ``lef/ts33.lef`` and the slow Liberty, and
 the kit's slow 1.2 V Liberty for the SDC's driving cells. It deletes every file it writes into the
 output folder before it starts, so a failed run leaves nothing that a check could take for new, and
 ``make block`` deletes ``build/block`` before it runs the flow. It then:
@@ -322,7 +322,7 @@ the block from the environment, either the flow's database or the DEF with the L
 
     BLOCK=build/block/ts33_block.odb openroad -exit -no_init -no_splash block/def_checks.tcl
     BLOCK=build/block/ts33_block.def \
-        LEFS="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/ts33_site.lef $(ls build/lef/*.lef)" \
+        LEFS="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef build/lef/ts33.lef" \
         openroad -exit -no_init -no_splash block/def_checks.tcl
 
 It prints one line a check and exits 1 when a check fails or cannot run.

@@ -46,8 +46,8 @@ side states            every side state that lets the output switch is run; each
 input capacitance      charge that the input source delivers over one edge at 50 ps, divided by the
                        swing, for rise and fall; ``capacitance`` is the larger
 internal energy        charge from each supply over the edge's window times its voltage, less the
-                       standing current (a 1 ns mean before the edge) over the window, less CV^2 of
-                       the load on a rising output
+                       standing currents of both states (see `Edge energy`_), less CV^2 of the load
+                       on a rising output
 leakage per state      a 10 ns transient sets the state, every node's end value becomes a
                        ``.nodeset``, and ``.op`` at ``reltol`` 1e-6 gives each supply's current;
                        the output must lie within 10% of its rail
@@ -58,9 +58,41 @@ cell_leakage_power     the worst state's total over all supplies
 
 Every transient starts each driven input with a settling edge before the measured rise and fall, so a
 bistable core is in a known state. Every output must have settled within 10% of its rail before the
-next edge, otherwise the job fails. The standing current is taken as a mean because the supply current
-of an idle cell rings by tens of nA from one time step to the next, and a single sample put up to 4 fJ
-of error into one energy entry at the slow corner.
+next edge, otherwise the job fails. The standing currents are not read from the transient: an idle
+cell's supply current rings there by tens of nA from one time step to the next, and at the end of a
+window it may still hold the tail of a slow node's charging.
+
+Edge energy
+-----------
+
+An edge's window runs from the start of its input ramp to the start of the next edge. For every
+supply, the characteriser takes the charge that the supply gives over the window and subtracts the
+standing current of the state before the edge from the window's start up to the input's 50% crossing
+(half the ramp), and the standing current of the state after the edge from the crossing to the
+window's end. The energy is the sum over the supplies of each one's voltage times its remaining
+charge, less CV^2 of the load on a rising output. Each state's standing current comes from an
+operating point of that state, set up as the leakage of each state is (table above), so what is
+subtracted is the state's leakage that the Liberty's ``leakage_power`` groups give, and no part of it
+is booked as switching energy.
+
+This matters for a cell whose standing current depends on its state. ts33_lsup_se_1 draws about 4.7
+uA from VDDH with A high, through P1 into N1, and almost nothing with A low. Before this convention,
+the characteriser subtracted the current before the edge over the whole window, which grows by 100
+ns per pF of load, so ``fall_power`` fell with load by about 1.56 pJ per pF and went below zero at
+0.25 pF, and ``rise_power`` rose by about as much. A first fix took the state after the edge from a
+1 ns mean at the end of the window. At the slow corner the inner node OUTB, which only the long P1
+charges, was still charging there after a falling A, so that tail was subtracted as if it stood over
+the whole window, and ``fall_power`` came out several percent low at the lightest loads. Charge that
+flows after the window's end is still not counted; the window is given 10 ns for the single-ended
+shifter's sake (`Grids and load limits`_). ``tests/edge_energy.test`` simulates the cell again with a deck of its own and holds
+the Liberty's energy of each edge within 5% of it (`Tests`_).
+
+A three-state arc's energy comes from a run with a capacitive load only, with the pad starting at the
+opposite rail, as the enable arc does. The disable arc's delay is measured with a resistive fixture,
+and with it the resistor's current, VDDH/R until the driver turns off about 2 ns later through LS2,
+would be booked as internal energy and would scale with the fixture's R. This rule is for
+ts33_bidir_1, which is not built yet; its test, that doubling R changes EN's energy by less than 5%,
+is the pending row ``plan:test:three_state_energy``.
 
 Attributes for users' tools
 ---------------------------
@@ -82,7 +114,10 @@ Grids and load limits
 ---------------------
 
 The library's ``max_transition`` is 1.5 ns. Every input pin states it, and it is the last input slew
-of every table, so no input edge that a tool accepts is read by extrapolation. Each output's
+of every table. The first input slew is 5 ps, below the fastest edge that any cell gives at a ts33
+input in OpenSTA, so no input edge that a tool accepts is read by extrapolation. The fastest edges are
+a kit ``sg13g2_inv_8`` or ``sg13g2_inv_16`` falling into ts33_lsup_se_1's A, the lightest VDDL input,
+and ts33_inv_2 falling into ts33_inv_1's A among the VDDH inputs; ``tests/slew_index.test`` finds them again at each corner (`Tests`_). Each output's
 ``max_capacitance`` is the load at which its transition reaches 1.5 ns at the slow corner: the
 characteriser takes every transition table of the output at ``slow_1p08V_3p0V_125C``, rise and fall,
 every input and every input slew, finds where each first reaches 1.5 ns by linear interpolation between
@@ -92,7 +127,7 @@ past every member's limit. A 3.3 V row net of a few gates and its wire is 50 to 
 lie well above that.
 
 Each family's loads run from the lightest net one output sees to past the largest ``max_capacitance`` in
-the family. The slews are the same for every family: 0.05, 0.2, 0.6 and 1.5 ns.
+the family. The slews are the same for every family: 0.005, 0.2, 0.6 and 1.5 ns.
 
 ==========  ===============================  ====================  =============================
 family      cells                            loads (fF)            max_capacitance (fF)
@@ -207,7 +242,10 @@ liberty.test             delay and slew of one grid point from raw results: nega
                          same Liberty again, then a missing, empty, stale, one-supply,
                          negative, NaN or zero-capacitance result, a short table, a partial
                          cell list), the corners of the Makefile, the limits and the signoff
-                         configuration against each other, and a renamed corner
+                         configuration against each other, and a renamed corner; an edge's
+                         energy on a made-up supply current of 5 uA before the edge and none
+                         after, and the other way round, against the switching energy worked
+                         by hand
 specify.test             the Verilog models rebuilt from the typical Liberty, and a missing or
                          doubled arc, a missing table, a negative, zero or NaN delay, an
                          infinite slew, a 2 by 2 table under a 4 by 4 index, a short row,
@@ -255,13 +293,22 @@ report_power.test        OpenSTA's ``report_power`` leakage for every logic cell
                          state scaled by 1.015 or 0.985 fails and by 1.005 or 0.995 passes,
                          and a missing instance, a garbled line, a warning, an empty log, a
                          crash and a missing ``sta`` or Liberty fail
-liberty_attributes.test  level-shifter and isolation attributes of every cell at every corner
-                         against the characteriser's cell table, and a Liberty without each one
-                         in turn, with one set to false, or as written at f4e0ec3
+liberty_attributes.test  level-shifter, isolation and filler attributes of every cell at every
+                         corner against the characteriser's cell table, and a Liberty without
+                         each one in turn, with one set to false, as written at f4e0ec3, or
+                         with ``is_filler_cell`` on the tap
+slew_index.test          the greatest first input slew of the built Liberty against the fastest
+                         edge that OpenSTA gives at a ts33 input from every kit cell (VDDL
+                         inputs) and every ts33 logic cell (VDDH inputs) at each corner; the
+                         least slew in both orders, a slew of zero, NaN or none, a Liberty
+                         without an index or with a garbled one, and a corner without a kit
+                         Liberty fail
 yosys_map.test           ``dont_use`` on every cell with a VDDL-domain input and on tap and
                          fill; a design mapped by Yosys's ``abc`` with the kit's 1.2 V cells
                          and ts33 holds no ``dont_use`` cell, while the same design mapped
-                         onto ts33 without ``dont_use`` takes ts33_isolo_1 and fails
+                         onto ts33 without ``dont_use`` takes ts33_isolo_1 and fails (a map
+                         over both libraries tests ``dont_use`` only; a user maps each domain
+                         with its own library, as ``doc/using.rst`` shows)
 =======================  ===================================================================
 
 The hand calculation takes each device's gate area and overlap from the kit's PSP parameters

@@ -271,8 +271,8 @@ no limit was eased.
        defined twice.
      - medium
      - The library LEF is the only LEF in ``lef/``.
-     - a test that places every cell after an unsorted Tcl glob and a Python glob of ``lef/``, built
-       with the library LEF, pending as ``plan:view:library_lef``.
+     - ``place-tcl`` and ``place-python`` in ``tests/library_lef.test`` place every cell after an
+       unsorted Tcl glob and a Python glob of ``lef/``, which holds only ``lef/ts33.lef``.
    * - 5
      - With the energy convention of the plan, the bidirectional buffer's disable arc under its
        resistive fixture books VDDH/R until the driver turns off (about 2.1 ns at typ through LS2),

@@ -10,14 +10,8 @@ set scratch [file join $root build test block]
 file delete -force $scratch
 file mkdir $scratch
 set tech [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
-set site [file join $root lef ts33_site.lef]
-set case_lefs [list $tech $site {*}[lmap cell {
-    ts33_tap ts33_inv_1 ts33_inv_2 ts33_isolo_1 ts33_lsup_cc_1 ts33_lsup_se_1
-    ts33_fill_1 ts33_fill_2 ts33_fill_4 ts33_fill_8
-} {
-    file join $root lef $cell.lef
-}]]
-set routed_lefs [list $tech $site {*}[lsort [glob -directory [file join $root build lef] ts33_*.lef]]]
+set case_lefs [list $tech [file join $root lef ts33.lef]]
+set routed_lefs [list $tech [file join $root build lef ts33.lef]]
 
 set channel [open [file join $cases vddl_short_stripe.def]]
 set short_stripe [read $channel]
@@ -43,7 +37,7 @@ proc remote_test {name description body args} {
 
 # reading
 
-remote_test lef-read {the kit's technology LEF, the site and the cells of the cases are read} {
+remote_test lef-read {the kit's technology LEF and the library LEF are read} {
     defcheck::read_lefs $case_lefs
 } -result {}
 

@@ -14,7 +14,7 @@ namespace eval examples {
         doc/examples/inv_1_arc.sp {python3 doc/examples/run_deck.py doc/examples/inv_1_arc.sp ts33_inv_1}
         doc/examples/lsup_cc_1_arc.sp {python3 doc/examples/run_deck.py doc/examples/lsup_cc_1_arc.sp ts33_lsup_cc_1}
         doc/examples/shift_invert_sta.tcl {sta -no_init -no_splash -exit doc/examples/shift_invert_sta.tcl}
-        doc/examples/shift_invert.ys {yosys -q doc/examples/shift_invert.ys}
+        doc/examples/two_domains_yosys.tcl {yosys -q -c doc/examples/two_domains_yosys.tcl}
         doc/examples/shift_invert_block.sh {sh doc/examples/shift_invert_block.sh}
     }
 }

@@ -157,16 +157,16 @@ test document-missing {a missing document fails} -body {
 } -returnCodes error -match glob -result {no document at *none.rst}
 
 test excerpt-stale {an excerpt with a line that its file lacks fails} -body {
-    examples::excerpts ".. lines of doc/examples/shift_invert.ys\n\n::\n\n    hierarchy -check -top shift_invert\n    synth -top shift_invert\n"
-} -result {{doc/examples/shift_invert.ys: synth -top shift_invert}}
+    examples::excerpts ".. lines of doc/examples/two_domains_yosys.tcl\n\n::\n\n    yosys hierarchy -check -top two_domains\n    yosys abc -liberty \$ts33 \$kit\n"
+} -result {{doc/examples/two_domains_yosys.tcl: yosys abc -liberty $ts33 $kit}}
 
 test excerpt-missing-file {an excerpt of a missing file fails} -body {
     examples::excerpts ".. lines of doc/examples/none.ys\n\n::\n\n    stat\n"
 } -returnCodes error -match glob -result {no document at *doc/examples/none.ys}
 
 test untold-command {a document without the Yosys example's command fails} -body {
-    examples::untold [string map {"yosys -q doc/examples/shift_invert.ys" "yosys doc/examples/shift_invert.ys"} $document]
-} -result {{yosys -q doc/examples/shift_invert.ys}}
+    examples::untold [string map {"yosys -q -c doc/examples/two_domains_yosys.tcl" "yosys -c doc/examples/two_domains_yosys.tcl"} $document]
+} -result {{yosys -q -c doc/examples/two_domains_yosys.tcl}}
 
 test unused-file {a file under the examples folder that nothing runs fails} -body {
     set folder [file join $scratch examples_folder]
@@ -259,6 +259,43 @@ test runner-two-arcs {a cell with two arcs is refused} -body {
     examples::execute [list $python $runner [file join $root doc examples inv_1_arc.sp] ts33_isolo_1] run_deck $project
 } -returnCodes error -match glob -result {*run_deck: build/lib/ts33_typ_1p2V_3p3V_25C.lib: ts33_isolo_1 has 2 arcs, *}
 
+# the Yosys example's split of the domains, in the scratch copy of the build
+
+set yosys_script [file join $root doc examples two_domains_yosys.tcl]
+set kit_liberty [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+
+# two_domains.v with the 3.3 V inverter written as RTL in place of the ts33_inv_1 instance
+proc rtl_inverter {} {
+    set text [examples::read_document [file join $::root doc examples two_domains.v]]
+    set rtl [string map {"ts33_inv_1 inverter (.A(shifted), .Y(y));" "assign y = ~shifted;"} $text]
+    if {$rtl eq $text} {
+        error "two_domains.v holds no ts33_inv_1 instance to replace"
+    }
+    return $rtl
+}
+
+proc yosys_in_project {args} {
+    set here [pwd]
+    cd $::project
+    set status [catch {exec yosys -q {*}$args 2>@1} output]
+    cd $here
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $status $output
+}
+
+test yosys-rtl-high {the Yosys example stops on 3.3 V logic that it leaves unmapped} -body {
+    write [file join $project doc examples two_domains.v] [rtl_inverter]
+    lassign [yosys_in_project -c $yosys_script] status output
+    list $status [string match {*Assertion failed: selection is not empty: t:$[*]*} $output]
+} -result {1 1}
+
+test yosys-one-abc {one abc call over both Liberty files puts the kit's inverter on the 3.3 V net, silently} -body {
+    write [file join $project one_abc.v] [rtl_inverter]
+    yosys_in_project -p "read_liberty -lib $typical; read_liberty -lib $kit_liberty; read_verilog one_abc.v;\
+        hierarchy -check -top two_domains; synth -top two_domains; abc -liberty $typical -liberty $kit_liberty;\
+        opt_clean; select -assert-count 1 t:sg13g2_inv_1; select -assert-none t:ts33_inv_*"
+} -result {0 {}}
+
 # the inverter's run against the Liberty
 
 # a failed run has failed example-inv_1_arc.sp, and fails the tests below
@@ -306,8 +343,8 @@ test liberty-no-cell {a Liberty without the cell fails} -body {
 # reprinting the blocks
 
 test print-round-trip {the printed block of an example is found in it and matches a fresh run} -body {
-    set printed [exec tclsh [file join $root tests examples.tcl] print doc/examples/shift_invert.ys]
-    examples::compare [examples::block $printed doc/examples/shift_invert.ys] [output_of doc/examples/shift_invert.ys]
+    set printed [exec tclsh [file join $root tests examples.tcl] print doc/examples/two_domains_yosys.tcl]
+    examples::compare [examples::block $printed doc/examples/two_domains_yosys.tcl] [output_of doc/examples/two_domains_yosys.tcl]
 } -result ""
 
 test print-unknown {reprinting an unknown example fails} -body {

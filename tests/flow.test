@@ -363,8 +363,7 @@ test route-rail {the placement that kept a short on a VDDL rail routes clean wit
     set script [scratch_file route_rail.tcl [join [list \
         [list namespace eval block {variable sourced 1}] [list source $flow] \
         [list read_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]] \
-        [list read_lef [file join $root lef ts33_site.lef]] \
-        [list foreach lef [lsort [glob [file join $root build lef ts33_*.lef]]] {read_lef $lef}] \
+        [list read_lef [file join $root build lef ts33.lef]] \
         [list read_def [file join $cases route_lanes.def]] \
         [list set where [file join $scratch route_rail]] {set_thread_count 1} {block::route_global} \
         {puts "outcome [list [catch {block::route_detailed $where 8} message] $message]"}] \n]]
@@ -386,7 +385,12 @@ test flow-bus {32 lanes with iso on every clamp: iso is split into ts33_inv_2 pa
 # pins of 9.31017 fF; a group holds at most half of ts33_inv_2's 0.3568 pF, 0.1784 pF,
 # which is 19 pins (0.1769 pF) and not 20 (0.1862 pF), so 19 and 13
 proc lef_area {cell} {
-    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [read_file [file join $::root build lef $cell.lef]] -> width height
+    set lef [file join $::root build lef ts33.lef]
+    set text [read_file $lef]
+    set start [string first "\nMACRO $cell\n" $text]
+    if {$start < 0 || ![regexp -start $start {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} {
+        error "no MACRO $cell with a SIZE in $lef"
+    }
     expr {$width * $height}
 }
 test flow-bus-utilisation {the utilisation printed is the hand calculation's} -body {
@@ -483,9 +487,9 @@ test flow-out-netlist {the flow refuses an out in the netlist's own folder and k
     list $result [expr {[char::read_file [file join $folder netlist_good.v]] eq $before}]
 } -match glob -result {{1 {{block: settings */keep/keep.cfg: out */keep would write */keep/netlist_good.v, which is an input of the flow}}} 1}
 
-test flow-no-views {a views folder without cell LEF stops the flow} -body {
+test flow-no-views {a views folder without the library LEF stops the flow} -body {
     file mkdir [file join $scratch empty lef]
     run_flow [scratch_file flow_no_views.cfg "netlist block_lanes.v\ntop block_lanes\nsdc block_lanes.sdc\nrows 6\nsites 146\nviews empty\nout build/test/flow/no_views"]
-} -match glob -result {1 {{block: no cell LEF in */empty/lef}}}
+} -match glob -result {1 {{block: no library LEF */empty/lef/ts33.lef}}}
 
 cleanupTests

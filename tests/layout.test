@@ -271,17 +271,25 @@ proc build {folder cell args} {
 }
 
 # The folder's name holds a word that the rule looks for in Magic's log
-test rule-good {a good cell builds, and its LEF is the committed one} -body {
+# The MACRO block of a cell in a LEF's text, from MACRO to its END
+proc macro_block {text cell} {
+    if {![regexp "(?w)^MACRO $cell\n.*?^END $cell\n" $text block]} {
+        error "no MACRO $cell"
+    }
+    return $block
+}
+
+test rule-good {a good cell builds, and its MACRO is the one in the committed library LEF} -body {
     set folder [copy unknown_error_free]
     plant $folder ts33_inv_1
     lassign [build $folder ts33_inv_1] failed left lines
     set channel [open [file join $folder build lef ts33_inv_1.lef]]
     set built [read $channel]
     close $channel
-    set channel [open [file join $root lef ts33_inv_1.lef]]
+    set channel [open [file join $root lef ts33.lef]]
     set committed [read $channel]
     close $channel
-    list $failed $left $lines [expr {$built eq $committed}]
+    list $failed $left $lines [expr {[macro_block $built ts33_inv_1] eq [macro_block $committed ts33_inv_1]}]
 } -result {0 {build/gds/ts33_inv_1.gds build/lef/ts33_inv_1.lef} {} 1}
 
 test rule-tcl-error {an error in a cell's Tcl stops the build and removes the old views} -body {

@@ -212,12 +212,12 @@ test built-obs {every obstruction of a built LEF is on a routing layer} -body {
     faults obs [built]
 } -result {}
 
-# OpenROAD reads the kit's technology LEF, the site and the given LEFs. Every
-# warning or error line is a fault, and so is a failed run or a LEF that it
-# did not report reading.
+# OpenROAD reads the kit's technology LEF and the given LEFs. Every warning or
+# error line is a fault, and so is a failed run or a LEF that it did not report
+# reading.
 proc openroad_faults {lefs} {
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
-    set lefs [list $kit [file join $::root lef ts33_site.lef] {*}$lefs]
+    set lefs [list $kit {*}$lefs]
     set script [file join $::scratch read.tcl]
     set channel [open $script w]
     foreach lef $lefs {
@@ -245,12 +245,12 @@ proc openroad_faults {lefs} {
     return [string map [list $::cases CASES $::scratch SCRATCH] $faults]
 }
 
-test openroad-built {OpenROAD reads every built LEF with no warning or error} -body {
-    openroad_faults [built]
+test openroad-built {OpenROAD reads the built library LEF with no warning or error} -body {
+    openroad_faults [list [file join $root build lef ts33.lef]]
 } -result {}
 
 test openroad-nowire {the same check sees LEFPARS-2008 in a LEF with NOWIREEXTENSIONATPIN} -body {
-    set faults [openroad_faults [list [file join $cases lef_nowireextension.lef]]]
+    set faults [openroad_faults [list [file join $root layout ts33_site.lef] [file join $cases lef_nowireextension.lef]]]
     list [llength $faults] [lindex $faults 0]
 } -match glob -result {1 {*WARNING*(LEFPARS-2008): NOWIREEXTENSIONATPIN statement is obsolete*}}
 

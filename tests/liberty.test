@@ -30,15 +30,17 @@ proc raw {args} {
     foreach index {1 2} {
         foreach supply {VDDH VDDL} {
             dict set results q${index}_${supply}_0_0 -1e-14
-            dict set results i${index}_${supply}_0_0 -1e-12
         }
     }
     return [dict merge $results $args]
 }
 
+# standing currents (A) of the input's two levels, as the arc job's operating points give them
+set standing {0 {VDDH 1e-12 VDDL 1e-12} 1 {VDDH 1e-12 VDDL 1e-12}}
+
 proc arc {args} {
     char::arc_figures ts33_inv_1 [char::corner $char::limits typ_1p2V_3p3V_25C] A \
-        {rise {Y fall} fall {Y rise}} [raw {*}$args]
+        {rise {Y fall} fall {Y rise}} [raw {*}$args] $::standing
 }
 
 proc rounded {figures output edge} {
@@ -81,6 +83,43 @@ test arc-slew-zero {a slew of zero fails} -body {
 test arc-not-settled {an output 10.1% from its rail at the next edge fails} -body {
     arc end1_Y_0_0 0.3333
 } -returnCodes error -match glob -result "*Y after A rise* is at 0.3333 V, more than 10.0% of 3.3 V from 0.0 V"
+
+# Edge energy on a made-up VDDH current: 5 uA standing in one input state and none in the
+# other, and 20 fC of switching charge. Y falls on A's rising edge at t1 and rises on its
+# falling edge at t2; a ramp of 1/3 ns crosses 50% after 1/6 ns, so the state before an
+# edge stands 1/6 ns and the state after it the rest of the window. Worked by hand at
+# 3.3 V, in pJ: the 20 fC alone give 0.066 on either edge; on the rising output the load's
+# CV^2 of 0.005 pF at 3.3 V, 0.05445 pJ, comes off as well.
+set cross [expr {[dict get $times ramp] / 2.0}]
+proc made_up {low high} {
+    set ::standing [dict create 0 [dict create VDDH $low VDDL 0] 1 [dict create VDDH $high VDDL 0]]
+    # A rises from the low state into the high one, then falls back
+    set rising [expr {-(20e-15 + $low * $::cross * 1e-9 + $high * ($::window - $::cross) * 1e-9)}]
+    set falling [expr {-(20e-15 + $high * $::cross * 1e-9 + $low * ($::window - $::cross) * 1e-9)}]
+    set figures [arc q1_VDDH_0_0 $rising q1_VDDL_0_0 0 q2_VDDH_0_0 $falling q2_VDDL_0_0 0]
+    set ::standing {0 {VDDH 1e-12 VDDL 1e-12} 1 {VDDH 1e-12 VDDL 1e-12}}
+    list [format %.6f [dict get $figures Y fall energy 0_0]] [format %.6f [dict get $figures Y rise energy 0_0]]
+}
+
+test energy-high-then-low {5 uA with A low and none with A high leave the switching energy on each edge} -body {
+    made_up 5e-6 0
+} -result [list 0.066000 [format %.6f [expr {0.066 - 0.05445}]]]
+
+test energy-low-then-high {none with A low and 5 uA with A high leave the switching energy on each edge} -body {
+    made_up 0 5e-6
+} -result [list 0.066000 [format %.6f [expr {0.066 - 0.05445}]]]
+
+test energy-by-hand {one supply's energy, worked by hand} -body {
+    # 1 V, 10 fC in a 10 ns window crossing at 2 ns: 1 uA before, 0.5 uA after
+    format %.4g [char::supply_energy 1.0 -10e-15 1e-6 0.5e-6 0 2 10]
+} -result [format %.4g [expr {10e-15 - 1e-6 * 2e-9 - 0.5e-6 * 8e-9}]]
+
+test energy-states-swapped {the states' currents taken the wrong way round give another energy} -body {
+    # 5 uA before a rising edge of A and none after, read as none before and 5 uA after
+    set right [char::supply_energy 3.3 [expr {-(20e-15 + 5e-6 * $cross * 1e-9)}] 5e-6 0 0 $cross $window]
+    set wrong [char::supply_energy 3.3 [expr {-(20e-15 + 5e-6 * $cross * 1e-9)}] 0 5e-6 0 $cross $window]
+    list [format %.4f [expr {$right * 1e12}]] [expr {abs($wrong - $right) * 1e12 > 0.1}]
+} -result {0.0660 1}
 
 source [file join $root char cells.tcl]
 

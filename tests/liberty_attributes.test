@@ -1,4 +1,4 @@
-# Level-shifter and isolation attributes of the built Liberty, read with liberty-parser
+# Level-shifter, isolation and filler attributes of the built Liberty, read with liberty-parser
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -38,7 +38,13 @@ proc missing {path cell} {
             [dict get $isolation enable] isolation_cell_enable_pin \
             [dict get $isolation data] isolation_cell_data_pin
     }
+    if {[dict get $info filler]} {
+        lappend wanted {} is_filler_cell
+    }
     set lines {}
+    if {![dict get $info filler] && [dict exists $cell_words is_filler_cell]} {
+        lappend lines "$cell: is_filler_cell on a cell that is no filler"
+    }
     foreach {pin key} $wanted {
         set owner [expr {$pin eq "" ? $cell_words : ([dict exists $pins $pin] ? [dict get $pins $pin] : {})}]
         if {![dict exists $owner $key] || [dict get $owner $key] ne "true"} {
@@ -66,7 +72,7 @@ proc without_line {text cell line} {
 }
 
 foreach corner $corners {
-    test built-$corner "every shifter and isolation cell carries its attributes at $corner" -body {
+    test built-$corner "every shifter, isolation and filler cell carries its attributes at $corner" -body {
         set path [file join $char::build lib ts33_$corner.lib]
         set lines {}
         foreach cell [dict keys $char::cells] {
@@ -94,6 +100,22 @@ foreach {name line} {
         join [missing [variant without_$name [without_line $typical_text ts33_isolo_1 $line]] ts33_isolo_1] \n
     } -match glob -result "ts33_isolo_1*: no [lindex $line 0] : true"
 }
+
+test fillers {the cell table names the four fill cells as fillers, and the tap as none} -body {
+    lmap cell [dict keys $char::cells] {
+        if {![dict get [char::cell_info $cell] filler]} continue
+        set cell
+    }
+} -result {ts33_fill_1 ts33_fill_2 ts33_fill_4 ts33_fill_8}
+
+test without-filler {a Liberty without is_filler_cell on ts33_fill_4, as written before, fails} -body {
+    missing [variant without_filler [without_line $typical_text ts33_fill_4 "    is_filler_cell : true;"]] ts33_fill_4
+} -result {{ts33_fill_4: no is_filler_cell : true}}
+
+test filler-on-tap {is_filler_cell on the tap fails} -body {
+    set text [string map {"    dont_touch : true;\n" "    dont_touch : true;\n    is_filler_cell : true;\n"} $typical_text]
+    missing [variant filler_on_tap $text] ts33_tap
+} -result {{ts33_tap: is_filler_cell on a cell that is no filler}}
 
 test false-value {an isolation attribute set to false fails} -body {
     missing [variant false_value [string map {"is_isolation_cell : true;" "is_isolation_cell : false;"} $typical_text]] ts33_isolo_1

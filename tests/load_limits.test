@@ -178,7 +178,7 @@ proc transition_at {name cell corner load ports input supply sides} {
         ".param ramp=1n" "c_out X_OUT 0 ${load}p" "x_cell $ports $cell" \
         .control "set num_threads=1"
     set expected {}
-    set slews {0.05 0.2 0.6 1.5}
+    set slews [dict get [char::grid $cell] slews]
     set index 0
     foreach slew $slews {
         lappend lines "alterparam ramp=[char::ramp $slew]n" reset {*}[char::tran_lines 5p 60n] \

@@ -13,8 +13,7 @@ proc in_openroad {name netlist top sdc body} {
     puts $channel [list set slow $::slow]
     puts $channel [list set setup [join [list \
         [list read_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]] \
-        [list read_lef [file join $::root lef ts33_site.lef]] \
-        [list foreach lef [glob [file join $::root build lef ts33_*.lef]] {read_lef $lef}] \
+        [list read_lef [file join $::root build lef ts33.lef]] \
         [list read_liberty $::slow] \
         [list read_liberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_slow_1p08V_125C.lib]] \
         [list read_verilog $netlist] [list link_design $top] [list read_sdc $sdc]] \n]]

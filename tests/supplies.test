@@ -9,12 +9,7 @@ set scratch [file join $root build test supplies]
 file delete -force $scratch
 file mkdir $scratch
 set tech [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
-set lefs [list $tech [file join $root lef ts33_site.lef] {*}[lmap cell {
-    ts33_tap ts33_inv_1 ts33_inv_2 ts33_isolo_1 ts33_lsup_cc_1 ts33_lsup_se_1
-    ts33_fill_1 ts33_fill_2 ts33_fill_4 ts33_fill_8
-} {
-    file join $root lef $cell.lef
-}]]
+set lefs [list $tech [file join $root lef ts33.lef]]
 
 # A design with the three supplies and no cells, so that each test can lay
 # out a floorplan of its own

@@ -34,7 +34,7 @@ proc tools_with {name tools {stubs {}}} {
 }
 
 test tools-all {every tool on PATH passes} -body {
-    lindex [tools_with all {magic signoff ngspice openroad sta yosys tclsh python3}] 0
+    lindex [tools_with all {magic signoff ngspice openroad sta yosys klayout tclsh python3}] 0
 } -result 0
 
 test tools-no-magic {a PATH without magic fails and names it} -body {
@@ -45,12 +45,16 @@ test tools-no-signoff {a PATH without signoff fails and names it} -body {
     tools_with no_signoff {magic ngspice openroad tclsh python3}
 } -result {1 {make: signoff is not on PATH}}
 
+test tools-no-klayout {a PATH without klayout, which the kit's LVS and antenna decks call, fails and names it} -body {
+    tools_with no_klayout {magic signoff ngspice openroad sta yosys tclsh python3}
+} -result {1 {make: klayout is not on PATH}}
+
 # The real tclsh with package require tdom failing. tclsh reading a script from its
 # standard input exits 0 after an error, so the check must give its own exit status.
 set hidden {rename package _package; proc package {args} {if {[lindex $args 0] eq "require" && [lindex $args end] eq "tdom"} {error "no package tdom"}; uplevel 1 [list _package {*}$args]}}
 set no_tdom "#!/bin/sh\n{ printf '%s\\n' '$hidden'; [lindex [auto_execok cat] 0]; } | [lindex [auto_execok tclsh] 0]"
 test tools-no-tdom {a tclsh that cannot load tdom fails and names the package} -body {
-    tools_with no_tdom {magic signoff ngspice openroad sta yosys python3} [dict create tclsh $no_tdom]
+    tools_with no_tdom {magic signoff ngspice openroad sta yosys klayout python3} [dict create tclsh $no_tdom]
 } -result {1 {make: tclsh cannot load the package tdom (Debian package tdom)}}
 
 cleanupTests

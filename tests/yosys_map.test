@@ -50,8 +50,9 @@ set liberty_text [char::read_file $typical Liberty]
 
 # ABC refuses a library of fewer than three cell classes, and ts33 without its dont_use
 # cells holds only inverters. The map therefore takes the kit's 1.2 V cells beside ts33,
-# as a core mapped next to placed ts33 cells would. A ts33-only map becomes possible once
-# the buffer and the ties are in.
+# which tests dont_use only: one abc call over both libraries also puts 3.3 V logic on kit
+# cells, so a user maps each domain with its own library (doc/using.rst). A ts33-only map
+# becomes possible once the buffer and the ties are in.
 
 test kit-and-ts33 {a map with the kit beside ts33 places no dont_use cell of ts33} -body {
     map kit_and_ts33 $kit $typical

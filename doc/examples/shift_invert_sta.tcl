@@ -11,15 +11,23 @@ read_sdc doc/examples/shift_invert.sdc
 report_checks -corner typical -digits 4
 report_checks -corner slow -digits 4 -format end
 
-# dynamic power, with a making 0.1 transitions per clock period
-set_power_activity -input_ports [get_ports a] -activity 0.1
-report_power -corner typical -digits 4 -instances [get_cells *]
+# load limits at the slow corner; OpenSTA calls max_transition max_slew
+report_check_types -corner slow -max_slew -max_capacitance -digits 4
+
+# Dynamic power at each corner, with a making 0.1 transitions per clock period.
+# OpenSTA 3.1 prints zeros from a second report_power unless something changed
+# in between, so the activity is set again before each report.
+foreach corner {typical slow} {
+    set_power_activity -input_ports [get_ports a] -activity 0.1
+    puts "corner $corner"
+    report_power -corner $corner -digits 4 -instances [get_cells *]
+}
 
 # Leakage of one input state: a held low, then high, with no switching. The
 # Leakage column then reads the Liberty's leakage_power group of that state.
-set_power_activity -input_ports [get_ports a] -activity 0
 foreach level {0 1} {
     set_case_analysis $level [get_ports a]
+    set_power_activity -input_ports [get_ports a] -activity 0
     puts "a = $level"
     report_power -corner typical -digits 4 -instances [get_cells *]
 }

@@ -24,10 +24,7 @@ set margin_y 7.56
 
 set_thread_count 1
 read_lef $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-read_lef lef/ts33_site.lef
-foreach lef [lsort [glob build/lef/ts33_*.lef]] {
-    read_lef $lef
-}
+read_lef build/lef/ts33.lef
 read_liberty build/lib/ts33_typ_1p2V_3p3V_25C.lib
 read_verilog $netlist
 link_design $top

@@ -1,0 +1,14 @@
+VERSION 5.7 ;
+MACRO library_lef_garbled
+  CLASS CORE ;
+  SIZE 0.480 BY 7.560 ;
+  SITE ts33_site ;
+  PIN VSS
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.480
+    END
+  END VSS
+END library_lef_garbled
+END LIBRARY

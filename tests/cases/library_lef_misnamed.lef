@@ -1,0 +1,7 @@
+VERSION 5.7 ;
+MACRO library_lef_other
+  CLASS CORE ;
+  SIZE 0.480 BY 7.560 ;
+  SITE ts33_site ;
+END library_lef_other
+END LIBRARY

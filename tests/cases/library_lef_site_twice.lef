@@ -1,0 +1,8 @@
+VERSION 5.7 ;
+MACRO library_lef_site_twice
+  CLASS CORE ;
+  SIZE 0.480 BY 7.560 ;
+  SITE ts33_site ;
+  SITE ts33_site ;
+END library_lef_site_twice
+END LIBRARY

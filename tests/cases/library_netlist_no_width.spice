@@ -1,0 +1,4 @@
+* a transistor without a width
+.subckt ts33_inv_1 A Y VDDH VDDL VSS
+XMN Y A VSS VSS sg13_hv_nmos l=0.45u ng=1 m=1
+.ends

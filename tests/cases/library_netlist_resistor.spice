@@ -1,0 +1,5 @@
+* a device other than the kit's transistors
+.subckt ts33_inv_1 A Y VDDH VDDL VSS
+XMN Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+RPULL Y VDDH 100k
+.ends

@@ -9,10 +9,12 @@ a buffer, ties, a tap and fill cells to complete a row.
 Every layout is drawn by Magic Tcl under `layout/`, which calls the kit's device generators. GDS, Magic
 views and extracted netlists are built output and are never committed. The Liberty files in `lib/` come
 from our own characteriser in `char/`, which simulates the netlists that `signoff extract` writes. The
-committed LEF, Liberty and Verilog are compared with the rebuilt ones on every run.
+committed LEF, Liberty, Verilog and schematic netlist are compared with the rebuilt ones on every run.
 
-Every cell LEF places the cell on the site `ts33_site`, which `lef/ts33_site.lef` defines. A tool reads
-it after the kit's technology LEF and before any cell LEF.
+The library LEF `lef/ts33.lef` defines the site `ts33_site` first and then every cell on it. It is the
+only file in `lef/`, so a tool that reads `lef/*.lef` after the kit's technology LEF gets the site before
+any cell, in whatever order the file system lists the folder. `cdl/ts33.cdl` holds every cell's
+schematic for a user's LVS of a block with the kit's deck (`doc/using.rst`).
 
 ## Cells
 
@@ -32,7 +34,7 @@ logic to check, so signoff runs a stated bench on it in place of its logic and a
 
 ## Tools
 
-The build needs the ihp-sg13g2 kit under `$PDK_ROOT`, Magic, KLayout, Netgen, ngspice, OpenROAD for the
+The build needs the ihp-sg13g2 kit under `$PDK_ROOT`, Magic, KLayout (for the kit's LVS and antenna decks), Netgen, ngspice, OpenROAD for the
 block, Tcl 8.6 with tdom (Debian package tdom, for the antenna deck's report), Python 3 with the packages liberty-parser and klayout (the KLayout Python module) from
 PyPI, and the sign-off command `signoff`. The own tests also run Yosys and OpenSTA (`sta`), on the
 examples of `doc/using.rst` and on the Liberty files as a user's flow reads them. `signoff run signoff/ts33.toml` is the project's sign-off. Only a run
@@ -49,13 +51,13 @@ in `make test` also the layouts. It defaults to the count that `nproc` prints, f
 |---|---|
 | `make` | builds every cell's GDS, LEF, extracted netlist, Liberty and Verilog, and the block, under `build/` |
 | `make test` | builds, runs the own tests and `signoff run signoff/ts33.toml`, and prints `signoff/pending` |
-| `make layout` | draws every cell's GDS and LEF under `build/gds` and `build/lef` |
+| `make layout` | draws every cell's GDS and LEF under `build/gds` and `build/lef`, and joins the site and the cell LEFs into `build/lef/ts33.lef` |
 | `make extract` | writes every cell's extracted netlist to `build/extracted` with `signoff extract` |
 | `make characterise` | writes the Liberty of each corner to `build/lib` |
-| `make views` | builds the GDS, Liberty and Verilog views |
+| `make views` | builds the GDS, Liberty and Verilog views, and `build/cdl/ts33.cdl`, the cells' netlist for a user's LVS, which `make views-update` copies to `cdl/ts33.cdl` |
 | `make block` | places and routes the project's block into `build/block` and runs the kit's antenna deck on it; `CONFIG=SETTINGS openroad -exit -no_init block/flow.tcl` places and routes a block of your own (`doc/block.rst`) |
 | `make tests` | runs the own tests, `tclsh tests/all.tcl` |
-| `make views-update` | copies the rebuilt LEF, Liberty and Verilog over the committed ones |
+| `make views-update` | copies the rebuilt LEF, Liberty, Verilog and schematic netlist over the committed ones |
 | `make datasheet` | writes `doc/datasheet.rst` from the Liberty files and signoff's bench figures, after `make test` |
 | `make tools` | stops with the name of any tool or Python package that the build needs and cannot find; every build step runs it first |
 | `make clean` | removes `build/` |
