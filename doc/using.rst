@@ -614,4 +614,4 @@ excerpt above is still in its file, and checks the Yosys example's split of the 
 stops on 3.3 V logic written as RTL, and one ``abc`` call over both Liberty files still maps that logic
 onto sg13g2_inv_1 without a warning. When the Liberty files or the netlists are rebuilt,
 ``tclsh tests/examples.tcl print`` runs every example and prints its block, ready to paste over the one
-here. The outputs shown were printed that way on the build whose input slew index starts at 0.005 ns.
+here. The outputs shown were printed that way on the build of commit 4df3be2.
