@@ -63,9 +63,10 @@ in `make test` also the layouts. It defaults to the count that `nproc` prints, f
 | `make clean` | removes `build/` |
 
 `.ci/run` installs what the build needs, runs with an empty HOME and calls `make test`. It prints
-each stage's time. On a clean clone at commit 9e0364d it took 1010 s on two cores
-(`taskset -c 0,1 bash .ci/run`), 26.1 core-minutes of user and system time, with characterisation
-403 s, the own tests 416 s and signoff 148 s.
+each stage's time. On a clean clone at commit 5054022 it took 1060 s on two cores
+(`taskset -c 0,1 bash .ci/run`, with another run on the other six cores of the machine), 27.1
+core-minutes of user and system time, with characterisation 368 s, the own tests 464 s and signoff
+190 s.
 
 ## Documents
 
