@@ -201,6 +201,15 @@ proc char::assemble {cells wanted} {
         }
         foreach cell $cells {
             check_figures $cell $name [dict get $figures $cell]
+            if {![dict exists $figures $cell arcs]} {
+                continue
+            }
+            dict for {input sides} [dict get $figures $cell arcs] {
+                dict for {side outputs} $sides {
+                    dict set figures $cell arcs $input $side \
+                        [arc_energies $cell $corner $input $side $outputs [dict get $figures $cell leakage]]
+                }
+            }
         }
         dict set corner_figures $name $figures
     }

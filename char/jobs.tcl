@@ -93,27 +93,7 @@ proc char::arc_job {folder cell corner input side netlist} {
     lappend lines .endc .end
     write_deck $folder arc.sp $lines
     set results [parse_results [run_ngspice $folder arc.sp] $expected]
-    return [arc_figures $cell $corner $input $switching $results [standing $folder $cell $corner $input $side $netlist]]
-}
-
-# Standing current (A, delivered) of each supply with the input low (0) and high (1) and
-# the side state held: the operating point that gives the state's leakage. Taken from a
-# transient instead, the current rang by tens of nA from step to step, and at the end of
-# a window it still held the tail of a slow node's charging.
-proc char::standing {folder cell corner input side netlist} {
-    set info [cell_info $cell]
-    set currents {}
-    foreach level {0 1} {
-        set vector {}
-        foreach {pin supply} [dict get $info inputs] {
-            dict set vector $pin [expr {$pin eq $input ? $level : [dict get $side $pin]}]
-        }
-        set power [leakage_job [file join $folder state_$level] $cell $corner $vector $netlist]
-        foreach supply [dict get $info supplies] {
-            dict set currents $level $supply [expr {[dict get $power $supply] * 1e-12 / [supply_volts $corner $supply]}]
-        }
-    }
-    return $currents
+    return [arc_figures $cell $corner $input $switching $results]
 }
 
 # Energy (J) that one supply gives an edge beyond its standing currents: the charge that
@@ -130,9 +110,9 @@ proc char::write_deck {folder name lines} {
     write_file [file join $folder $name] [join $lines \n]\n
 }
 
-# Delay, slew and internal energy tables from one arc job's raw results and the standing
-# currents of its two input levels
-proc char::arc_figures {cell corner input switching results standing} {
+# Delay and slew tables, and each supply's charge over the edge's window, from one arc
+# job's raw results; the Liberty's writer turns the charges into energies (arc_energies)
+proc char::arc_figures {cell corner input switching results} {
     set info [cell_info $cell]
     set grid [grid $cell]
     set vdd [dict get $corner vdd]
@@ -148,15 +128,9 @@ proc char::arc_figures {cell corner input switching results standing} {
                 if {![dict exists $switching $edge]} {
                     continue
                 }
-                # the input crosses 50% half its ramp after the edge starts
-                set cross [expr {$start + [dict get $times ramp] / 2.0}]
-                set from [expr {$edge eq "rise" ? 0 : 1}]
-                set energy 0.0
+                set charges {}
                 foreach supply [dict get $info supplies] {
-                    set energy [expr {$energy + [supply_energy [supply_volts $corner $supply] \
-                        [dict get $results q${index}_${supply}_$point] \
-                        [dict get $standing $from $supply] [dict get $standing [expr {1 - $from}] $supply] \
-                        $start $cross $end]}]
+                    dict set charges $supply [dict get $results q${index}_${supply}_$point]
                 }
                 foreach {output outedge} [dict get $switching $edge] {
                     set rail [expr {$outedge eq "rise" ? $vdd : 0.0}]
@@ -175,13 +149,9 @@ proc char::arc_figures {cell corner input switching results standing} {
                             error "$what: $name [format %.4g $value] ns lies outside the edge's window of 0 to [format %.4g $window] ns"
                         }
                     }
-                    if {$outedge eq "rise"} {
-                        set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
-                    }
                     dict set figures $output $outedge delay $point $delay
                     dict set figures $output $outedge slew $point $slewout
-                    # pJ, the Liberty energy unit with pF and V
-                    dict set figures $output $outedge energy $point [expr {$energy * 1e12}]
+                    dict set figures $output $outedge charge $point $charges
                 }
             }
             incr j
@@ -189,6 +159,76 @@ proc char::arc_figures {cell corner input switching results standing} {
         incr i
     }
     return $figures
+}
+
+# The leakage result (pW by supply) of one input state of a cell
+proc char::state_power {cell leakage vector} {
+    foreach {when power} $leakage {
+        if {$when eq $vector} {
+            return $power
+        }
+    }
+    error "$cell: no leakage result for the state [when_string $vector]"
+}
+
+# The energy tables (pJ) of one arc job's outputs, from its charges and the leakage
+# results of the input's two states with the side state held: each supply's charge over
+# the window less the state before the edge up to the input's 50% crossing and the state
+# after it from there on, summed over the supplies, less CV^2 of the load on a rising output
+proc char::arc_energies {cell corner input side outputs leakage} {
+    set info [cell_info $cell]
+    set grid [grid $cell]
+    set vdd [dict get $corner vdd]
+
+    # delivered current (A) of each supply with the input low (0) and high (1)
+    set standing {}
+    foreach level {0 1} {
+        set vector {}
+        foreach {pin supply} [dict get $info inputs] {
+            dict set vector $pin [expr {$pin eq $input ? $level : [dict get $side $pin]}]
+        }
+        set power [state_power $cell $leakage $vector]
+        foreach supply [dict get $info supplies] {
+            dict set standing $level $supply [expr {[dict get $power $supply] * 1e-12 / [supply_volts $corner $supply]}]
+        }
+    }
+
+    foreach edge {rise fall} {
+        set from [expr {$edge eq "rise" ? 0 : 1}]
+        foreach {sides output outedge} [arc_edges $cell $input $edge] {
+            if {$sides ne $side} {
+                continue
+            }
+            if {![dict exists $outputs $output $outedge charge]} {
+                error "$cell: the arc from $input in side state {$side} has no charges for $output $outedge"
+            }
+            set energies {}
+            dict for {point charges} [dict get $outputs $output $outedge charge] {
+                lassign [split $point _] i j
+                set load [lindex [dict get $grid loads] $j]
+                set times [edge_times [lindex [dict get $grid slews] $i] $load [dict get $grid settle]]
+                lassign [dict get {rise {t1 t2} fall {t2 stop}} $edge] first last
+                set start [dict get $times $first]
+                set end [dict get $times $last]
+                # the input crosses 50% half its ramp after the edge starts
+                set cross [expr {$start + [dict get $times ramp] / 2.0}]
+                set energy 0.0
+                foreach supply [dict get $info supplies] {
+                    set energy [expr {$energy + [supply_energy [supply_volts $corner $supply] \
+                        [dict get $charges $supply] [dict get $standing $from $supply] \
+                        [dict get $standing [expr {1 - $from}] $supply] $start $cross $end]}]
+                }
+                if {$outedge eq "rise"} {
+                    set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+                }
+                # pJ, the Liberty energy unit with pF and V
+                dict set energies $point [expr {$energy * 1e12}]
+            }
+            dict set outputs $output $outedge energy $energies
+            dict unset outputs $output $outedge charge
+        }
+    }
+    return $outputs
 }
 
 # Input capacitance: charge that the input source delivers over one edge, over the swing

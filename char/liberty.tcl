@@ -245,7 +245,8 @@ proc char::library_lines {corner cells figures limits} {
 }
 
 # Every figure that a logic cell's Liberty needs, finite and of its sign: a
-# state's leakage per supply at least 0, capacitance, delay and slew above 0
+# state's leakage per supply at least 0, capacitance, delay and slew above 0, and
+# an edge's charge from every supply
 proc char::check_figures {cell corner figures} {
     set info [cell_info $cell]
     set what "$cell at $corner"
@@ -294,12 +295,21 @@ proc char::check_figures {cell corner figures} {
         dict for {side outputs} [dict get $figures arcs $pin] {
             dict for {output edges} $outputs {
                 dict for {edge tables} $edges {
-                    foreach figure {delay slew energy} {
+                    foreach figure {delay slew charge} {
                         if {![dict exists $tables $figure]} {
                             error "$what: $pin to $output $edge has no $figure table"
                         }
                         dict for {point value} [dict get $tables $figure] {
-                            if {[catch {number $value x}] || ($figure ne "energy" && $value <= 0)} {
+                            if {$figure eq "charge"} {
+                                if {[catch {lsort [dict keys $value]} supplies] || $supplies ne [lsort [dict get $info supplies]]} {
+                                    error "$what: $pin to $output $edge charge at point $point is '$value', not one per supply"
+                                }
+                                dict for {supply charge} $value {
+                                    if {[catch {number $charge x}]} {
+                                        error "$what: $pin to $output $edge charge from $supply at point $point is '$charge'"
+                                    }
+                                }
+                            } elseif {[catch {number $value x}] || $value <= 0} {
                                 error "$what: $pin to $output $edge $figure at point $point is '$value'"
                             }
                         }

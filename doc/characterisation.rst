@@ -17,8 +17,9 @@ Flow
 #. ``make -f build/char/jobs.mk -j N`` runs the jobs, one ngspice process at a time per job with
    ``set num_threads=1``, so N jobs keep N cores busy. Each job writes its deck, its log and a
    ``result`` file in its own folder.
-#. ``tclsh char/char.tcl liberty CORNER...``, with the Makefile's ``CORNERS``, reads every ``result`` and
-   writes ``build/lib/ts33_CORNER.lib``.
+#. ``tclsh char/char.tcl liberty CORNER...``, with the Makefile's ``CORNERS``, reads every ``result``,
+   turns each arc's supply charges into energies with the leakage results (`Edge energy`_), and writes
+   ``build/lib/ts33_CORNER.lib``.
 
 A job is one cell, one corner and one measurement: an arc from one input in one side state (all 16 grid
 points in one ngspice run), the capacitance of one input, or the leakage of one input state. A side
@@ -70,10 +71,10 @@ supply, the characteriser takes the charge that the supply gives over the window
 standing current of the state before the edge from the window's start up to the input's 50% crossing
 (half the ramp), and the standing current of the state after the edge from the crossing to the
 window's end. The energy is the sum over the supplies of each one's voltage times its remaining
-charge, less CV^2 of the load on a rising output. Each state's standing current comes from an
-operating point of that state, set up as the leakage of each state is (table above), so what is
-subtracted is the state's leakage that the Liberty's ``leakage_power`` groups give, and no part of it
-is booked as switching energy.
+charge, less CV^2 of the load on a rising output. Each state's standing current is that state's
+leakage result, the same figure that the Liberty's ``leakage_power`` group of the state gives, so no
+part of a state's leakage is booked as switching energy. The arc job keeps each supply's charge per
+grid point, and the Liberty's writer subtracts the leakage when it has read both results.
 
 This matters for a cell whose standing current depends on its state. ts33_lsup_se_1 draws about 4.7
 uA from VDDH with A high, through P1 into N1, and almost nothing with A low. Before this convention,
@@ -84,8 +85,8 @@ ns per pF of load, so ``fall_power`` fell with load by about 1.56 pJ per pF and 
 charges, was still charging there after a falling A, so that tail was subtracted as if it stood over
 the whole window, and ``fall_power`` came out several percent low at the lightest loads. Charge that
 flows after the window's end is still not counted; the window is given 10 ns for the single-ended
-shifter's sake (`Grids and load limits`_). ``tests/edge_energy.test`` simulates the cell again with a deck of its own and holds
-the Liberty's energy of each edge within 5% of it (`Tests`_).
+shifter's sake (`Grids and load limits`_). ``tests/edge_energy.test`` simulates the cell again with a
+deck of its own and holds the Liberty's energy of each edge within 5% of it (`Tests`_).
 
 A three-state arc's energy comes from a run with a capacitive load only, with the pad starting at the
 opposite rail, as the enable arc does. The disable arc's delay is measured with a resistive fixture,
@@ -245,7 +246,7 @@ liberty.test             delay and slew of one grid point from raw results: nega
                          configuration against each other, and a renamed corner; an edge's
                          energy on a made-up supply current of 5 uA before the edge and none
                          after, and the other way round, against the switching energy worked
-                         by hand
+                         by hand, and an arc without its state's leakage or an edge's charges
 specify.test             the Verilog models rebuilt from the typical Liberty, and a missing or
                          doubled arc, a missing table, a negative, zero or NaN delay, an
                          infinite slew, a 2 by 2 table under a 4 by 4 index, a short row,
@@ -254,6 +255,13 @@ figures.test             both Liberty files read back with liberty-parser, area 
                          LEF, cell_leakage_power against the worst state, and one grid point
                          of the arc job against a deck of our own within 1%
 input_capacitance.test   ts33_inv_1's input capacitance against a hand calculation within 20%
+edge_energy.test         ts33_lsup_se_1's ``rise_power`` and ``fall_power`` at 0.2 ns and 0.25 pF
+                         in the typical Liberty against a deck of its own (standing currents
+                         by ``.op`` of each state, 25 ns windows) within 5% on each edge,
+                         printed side by side; the Liberty's values doubled, swapped between
+                         the edges, or 5.01% off on either side fail, and 4.99% pass; rise
+                         and fall together against the whole cycle within 1%; a missing or
+                         garbled Liberty, table, slew or load, and a run cut short fail
 leakage_op.test          the bench leakage_op on the typical Liberty, which sets every state of
                          every cell up from its ``when`` alone and compares a plain ``.op``
                          within 5%, a state scaled by 1.055 (fails) and 1.045 (passes), two

@@ -33,7 +33,10 @@ netlist, Liberty and Verilog over the committed ones. The examples read ``build/
 ``build/extracted``, so they follow the last build.
 
 ``lef/ts33.lef`` is one library LEF. It holds the site ``ts33_site`` first and then every cell's
-``MACRO``, so OpenROAD reads it once, after the kit's technology LEF:
+``MACRO``, and it is the only file in ``lef/``, so a flow that reads ``lef/*.lef`` in any order gets
+the site before the cells. ``tests/library_lef.test`` places every cell in OpenROAD after an unsorted
+Tcl ``glob`` and a Python ``glob.glob`` of ``lef/``. OpenROAD reads it once, after the kit's
+technology LEF:
 
 ::
 

@@ -35,12 +35,9 @@ proc raw {args} {
     return [dict merge $results $args]
 }
 
-# standing currents (A) of the input's two levels, as the arc job's operating points give them
-set standing {0 {VDDH 1e-12 VDDL 1e-12} 1 {VDDH 1e-12 VDDL 1e-12}}
-
 proc arc {args} {
     char::arc_figures ts33_inv_1 [char::corner $char::limits typ_1p2V_3p3V_25C] A \
-        {rise {Y fall} fall {Y rise}} [raw {*}$args] $::standing
+        {rise {Y fall} fall {Y rise}} [raw {*}$args]
 }
 
 proc rounded {figures output edge} {
@@ -92,13 +89,15 @@ test arc-not-settled {an output 10.1% from its rail at the next edge fails} -bod
 # CV^2 of 0.005 pF at 3.3 V, 0.05445 pJ, comes off as well.
 set cross [expr {[dict get $times ramp] / 2.0}]
 proc made_up {low high} {
-    set ::standing [dict create 0 [dict create VDDH $low VDDL 0] 1 [dict create VDDH $high VDDL 0]]
     # A rises from the low state into the high one, then falls back
     set rising [expr {-(20e-15 + $low * $::cross * 1e-9 + $high * ($::window - $::cross) * 1e-9)}]
     set falling [expr {-(20e-15 + $high * $::cross * 1e-9 + $low * ($::window - $::cross) * 1e-9)}]
     set figures [arc q1_VDDH_0_0 $rising q1_VDDL_0_0 0 q2_VDDH_0_0 $falling q2_VDDL_0_0 0]
-    set ::standing {0 {VDDH 1e-12 VDDL 1e-12} 1 {VDDH 1e-12 VDDL 1e-12}}
-    list [format %.6f [dict get $figures Y fall energy 0_0]] [format %.6f [dict get $figures Y rise energy 0_0]]
+    # leakage results in pW, as the leakage jobs give them
+    set leakage [list {A 0} [dict create VDDH [expr {$low * 3.3 * 1e12}] VDDL 0] \
+                      {A 1} [dict create VDDH [expr {$high * 3.3 * 1e12}] VDDL 0]]
+    set energies [char::arc_energies ts33_inv_1 [char::corner $char::limits typ_1p2V_3p3V_25C] A {} $figures $leakage]
+    list [format %.6f [dict get $energies Y fall energy 0_0]] [format %.6f [dict get $energies Y rise energy 0_0]]
 }
 
 test energy-high-then-low {5 uA with A low and none with A high leave the switching energy on each edge} -body {
@@ -120,6 +119,17 @@ test energy-states-swapped {the states' currents taken the wrong way round give 
     set wrong [char::supply_energy 3.3 [expr {-(20e-15 + 5e-6 * $cross * 1e-9)}] 0 5e-6 0 $cross $window]
     list [format %.4f [expr {$right * 1e12}]] [expr {abs($wrong - $right) * 1e12 > 0.1}]
 } -result {0.0660 1}
+
+test energy-no-state {an arc whose state has no leakage result stops the writer} -body {
+    char::arc_energies ts33_inv_1 [char::corner $char::limits typ_1p2V_3p3V_25C] A {} [arc] [list {A 0} {VDDH 1 VDDL 1}]
+} -returnCodes error -result {ts33_inv_1: no leakage result for the state A}
+
+test energy-no-charge {an arc without the charges of an edge stops the writer} -body {
+    set figures [arc]
+    dict unset figures Y rise charge
+    char::arc_energies ts33_inv_1 [char::corner $char::limits typ_1p2V_3p3V_25C] A {} $figures \
+        [list {A 0} {VDDH 1 VDDL 1} {A 1} {VDDH 1 VDDL 1}]
+} -returnCodes error -result {ts33_inv_1: the arc from A in side state {} has no charges for Y rise}
 
 source [file join $root char cells.tcl]
 
