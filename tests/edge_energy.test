@@ -129,38 +129,32 @@ proc simulate {name slew load stop} {
 }
 
 # rise_power and fall_power of X related to A at one slew and load, both of which must be
-# values of the table's index
-set reader [join {
-    "import sys"
-    "sys.path.insert(0, sys.argv[1])"
-    "from liberty_read import Library, LibertyError"
-    "path, cell, slew, load = sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5])"
-    "def at(index, value):"
-    "    return [position for position, given in enumerate(index) if abs(given - value) <= 1e-9 * value]"
-    "try:"
-    "    library = Library(path)"
-    "    library.unit('capacitive_load_unit', '1,pf')"
-    "    library.unit('voltage_unit', '1V')"
-    "    arcs = [arc for arc in library.arcs(cell, energy=True) if (arc.related, arc.output) == ('A', 'X')]"
-    "    if not arcs:"
-    "        library.fail('has no arc from A to X', cell)"
-    "    for kind in ('rise_power', 'fall_power'):"
-    "        table = arcs[0].energies[kind]"
-    "        rows, columns = at(table.index_1, slew), at(table.index_2, load)"
-    "        if not rows:"
-    "            library.fail(f'A to X {kind} has no input slew {slew:g} ns in index_1 {table.index_1}', cell)"
-    "        if not columns:"
-    "            library.fail(f'A to X {kind} has no load {load:g} pF in index_2 {table.index_2}', cell)"
-    "        print(kind.split('_')[0], repr(table.values[rows[0]][columns[0]]))"
-    "except LibertyError as error:"
-    "    raise SystemExit(str(error))"
-} \n]
-
+# values of the table's index, read with tests/read_liberty.py
 proc liberty_energies {path slew load} {
-    if {[catch {exec python3 -c $::reader [file join $::root char] $path $::cell $slew $load 2>@1} output]} {
+    global cell
+    if {[catch {exec python3 [file join $::root tests read_liberty.py] $path $cell 2>@1} output]} {
         error "edge_energy: [string trim [regsub {child process exited abnormally$} $output ""]]"
     }
-    return [string map {\n " "} $output]
+    set energies {}
+    foreach kind {rise_power fall_power} {
+        set key A/X/$kind
+        if {![dict exists $output $key]} {
+            error "edge_energy: $path: $cell: no $kind table from A to X"
+        }
+        set position {}
+        foreach {index value unit what} [list index_1 $slew ns "input slew" index_2 $load pF load] {
+            set found [lsearch -exact [lmap given [dict get $output $key/$index] {
+                expr {abs($given - $value) <= 1e-9 * $value}
+            }] 1]
+            if {$found < 0} {
+                error "edge_energy: $path: $cell: A to X $kind has no $what $value $unit in $index {[dict get $output $key/$index]}"
+            }
+            lappend position $found
+        }
+        lassign $position row column
+        dict set energies [lindex [split $kind _] 0] [lindex [dict get $output $key] $row $column]
+    }
+    return $energies
 }
 
 # Edges whose Liberty energy lies more than the limit of the simulated one away from it,
@@ -267,16 +261,16 @@ proc variant {name text} {
 
 test missing-liberty {a missing Liberty fails} -body {
     liberty_energies [file join $scratch none.lib] $slew $load
-} -returnCodes error -match glob -result {edge_energy: cannot read the Liberty *none.lib*}
+} -returnCodes error -match glob -result {edge_energy: read_liberty: cannot read the Liberty *none.lib*}
 
 test garbled-liberty {a file that is not Liberty fails} -body {
     liberty_energies [file join $root tests cases limits_good.toml] $slew $load
-} -returnCodes error -match glob -result {edge_energy: *limits_good.toml cannot be read as Liberty*}
+} -returnCodes error -match glob -result {edge_energy: read_liberty: *limits_good.toml cannot be read as Liberty*}
 
 test missing-table {an internal_power group without fall_power fails} -body {
     set text [char::read_file $typical Liberty]
     liberty_energies [variant no_fall_power [without_table $text $cell internal_power A fall_power]] $slew $load
-} -returnCodes error -match glob -result {edge_energy: *no_fall_power.lib: ts33_lsup_se_1: A to X internal_power has 0 fall_power tables}
+} -returnCodes error -match glob -result {edge_energy: read_liberty: *no_fall_power.lib: ts33_lsup_se_1: A to X internal_power has 0 fall_power tables}
 
 test missing-load {a fall_power index without 0.25 pF fails} -body {
     set text [char::read_file $typical Liberty]
@@ -286,7 +280,7 @@ test missing-load {a fall_power index without 0.25 pF fails} -body {
         error "no load 0.25 last in the fall_power index"
     }
     liberty_energies [variant no_load [string replace $text $start $end $table]] $slew $load
-} -returnCodes error -match glob -result {edge_energy: *no_load.lib: ts33_lsup_se_1: A to X fall_power has no load 0.25 pF in index_2 *0.3]}
+} -returnCodes error -match glob -result {edge_energy: *no_load.lib: ts33_lsup_se_1: A to X fall_power has no load 0.25 pF in index_2 {* 0.3}}
 
 test missing-slew {a slew that is not in the index fails} -body {
     liberty_energies $typical 0.25 $load

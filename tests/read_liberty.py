@@ -3,11 +3,15 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "char"))
-from liberty_read import Library, LibertyError, DELAYS
+from liberty_read import Library, LibertyError, DELAYS, ENERGIES
 
 
 def tcl(value):
     return "{" + str(value) + "}"
+
+
+def rows(table):
+    return " ".join(tcl(" ".join(repr(value) for value in row)) for row in table.values)
 
 
 def main(path, name):
@@ -23,8 +27,18 @@ def main(path, name):
         library.leakage(name)
         for arc in library.arcs(name):
             for kind in DELAYS:
-                rows = " ".join(tcl(" ".join(str(value) for value in row)) for row in arc.tables[kind].values)
-                words += [f"{arc.output}/{kind}", tcl(rows)]
+                table = " ".join(tcl(" ".join(str(value) for value in row)) for row in arc.tables[kind].values)
+                words += [f"{arc.output}/{kind}", tcl(table)]
+        # energies in pJ with loads in pF, each table by its arc, with its indices
+        library.unit("capacitive_load_unit", "1,pf")
+        library.unit("voltage_unit", "1V")
+        for arc in library.arcs(name, energy=True):
+            for kind in ENERGIES:
+                table = arc.energies[kind]
+                key = f"{arc.related}/{arc.output}/{kind}"
+                words += [key, tcl(rows(table)),
+                          f"{key}/index_1", tcl(" ".join(repr(value) for value in table.index_1)),
+                          f"{key}/index_2", tcl(" ".join(repr(value) for value in table.index_2))]
     pins = []
     for pin, direction in library.pins(name).items():
         pins += [pin, direction]
