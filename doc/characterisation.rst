@@ -124,8 +124,9 @@ characteriser takes every transition table of the output at ``slow_1p08V_3p0V_12
 every input and every input slew, finds where each first reaches 1.5 ns by linear interpolation between
 the two loads around it, and writes the least of these loads into the Liberty of every corner. It stops
 if no table of an output reaches 1.5 ns within its load index, so the last load of a family must lie
-past every member's limit. A 3.3 V row net of a few gates and its wire is 50 to 100 fF, so the limits
-lie well above that.
+past every member's limit. A 3.3 V row net of a few gates and its wire is 50 to 100 fF. The limits of
+the inverters and the plain up-shifters lie well above that, but ts33_isolo_1's 95 fF on X lies inside
+it, so a long net on its X must be checked against ``max_capacitance``.
 
 Each family's loads run from the lightest net one output sees to past the largest ``max_capacitance`` in
 the family. The slews are the same for every family: 0.005, 0.2, 0.6 and 1.5 ns.
